@@ -1,0 +1,23 @@
+kotrx iip3: two tones at 2.440 and 2.445 GHz, LO 2.430 GHz
+.include analog_fixture.spice
+
+* LO, 0.4 V PEAK DIFFERENTIAL AT 1.1 V
+vlo_p lo_p_s 0 sin(1.1 0.2 2.43e9)
+vlo_n lo_n_s 0 sin(1.1 -0.2 2.43e9)
+rlo_p lo_p_s lo_p 50
+rlo_n lo_n_s lo_n 50
+
+* RF PORT, TWO TONES OF -35 DBM AVAILABLE EACH
+vrf rf_a rf_b sin(0 11.2468m 2.440e9)
+vrf2 rf_b 0 sin(0 11.2468m 2.445e9)
+rrf rf_a rf_in 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+save if_p if_n
+tran 10p 350n 0 10p
+let vif = v(if_p) - v(if_n)
+wrdata if.txt vif
+.endc
+.end
