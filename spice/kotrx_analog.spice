@@ -1,10 +1,10 @@
 * kotrx_analog: core, reference, LO buffer, off-core match and control buffers
 .subckt kotrx_analog vdda vss rf_in lo_p lo_n if_p if_n bias_en fast if_en
-+ lg=6n ls=0.8n ld=3n cdc_w=30 cdc_l=30
++ lg=5.4n ls=1.0n ld=6n
 
 * OFF-CORE MATCH
 * Lumped coils with Q = 5 and the MIM DC block sit beside the drawn core.
-xcdc rf_in rf_cdc sky130_fd_pr__cap_mim_m3_1 W={cdc_w} L={cdc_l} MF=1 m=1
+xcdc rf_in rf_cdc sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=4 ; 5 pF, -13 ohm that Lg absorbs
 xlg rf_cdc rf_gate kotrx_coil l={lg}
 xls rf_source vss kotrx_coil l={ls}
 xld vdda lna_out kotrx_coil l={ld}
@@ -26,7 +26,7 @@ xpull_fast fast vss vss sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 xpull_if if_en vss vss sky130_fd_pr__res_high_po W=0.35 L=200 mult=1 m=1
 
 * DECOUPLING
-xdecap vdda vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=10 m=1
+xdecap vdda vss sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=16 ; 29 pF
 
 * WIRE ESTIMATES
 cw_rf_gate rf_gate vss 20f
