@@ -9,9 +9,29 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth bench signoff clean
+.PHONY: all netlist synth chain bench test signoff check clean
 
 all: netlist synth
+
+# ONE BENCH AT ONE CORNER
+chain: all
+	signoff sim $(CONFIG) chain --corner tt
+
+bench: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# TESTS AND SIGN-OFF
+test:
+	python3 -m pytest -q tests
+
+# Every configuration is run even when one fails, and the last verdict is the one printed last.
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+check: test signoff
 
 # SCHEMATICS
 netlist: $(NETLISTS)
@@ -29,7 +49,7 @@ clean:
 # SEQUENCER GATES
 synth: build/kotrx_seq.v build/kotrx_seq.spice
 
-# abc keeps its scratch files in TMPDIR, which is unset in some shells
+# abc writes its scratch files under TMPDIR, so it is pinned to /tmp
 build/kotrx_seq.v: rtl/kotrx_seq.sv synth/kotrx_seq.tcl
 	@mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/kotrx_seq.synth.log -c synth/kotrx_seq.tcl

@@ -1,5 +1,6 @@
 * Analog top with its supply, control levels and IF load, shared by the benches
 .include ../spice/kotrx_coil.spice
+.include ../spice/kotrx_match.spice
 .include ../spice/kotrx_core.spice
 .include ../spice/kotrx_analog.spice
 .include ../build/kotrx_bias.spice

@@ -1,13 +1,12 @@
 * kotrx_analog: core, reference, LO buffer, off-core match and control buffers
 .subckt kotrx_analog vdda vss rf_in lo_p lo_n if_p if_n bias_en fast if_en
-+ lg=5.4n ls=1.0n ld=6n
 
 * OFF-CORE MATCH
 * Lumped coils with Q = 5 and the MIM DC block sit beside the drawn core.
 xcdc rf_in rf_cdc sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=4 ; 5 pF, -13 ohm that Lg absorbs
-xlg rf_cdc rf_gate kotrx_coil l={lg}
-xls rf_source vss kotrx_coil l={ls}
-xld vdda lna_out kotrx_coil l={ld}
+xlg rf_cdc rf_gate kotrx_coil l={lg_coil}
+xls rf_source vss kotrx_coil l={ls_coil}
+xld vdda lna_out kotrx_coil l={ld_coil}
 
 * SIGNAL PATH
 xcore vdda vss rf_gate rf_source lna_out lop lon if_p if_n fast_a if_en_a ib_lna ib_balun ib_mixer kotrx_core

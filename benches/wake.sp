@@ -1,0 +1,120 @@
+kotrx wake: enable to ready on the whole macro with its sequencer gates, LO static
+.include ../spice/kotrx_coil.spice
+.include ../spice/kotrx_match.spice
+.include ../spice/kotrx_core.spice
+.include ../spice/kotrx_analog.spice
+.include ../spice/kotrx.spice
+.include ../build/kotrx_seq.spice
+.include ../build/kotrx_bias.spice
+.include ../build/kotrx_lna.spice
+.include ../build/kotrx_balun.spice
+.include ../build/kotrx_mixer.spice
+.include ../build/kotrx_lobuf.spice
+
+* SUPPLY ORDER
+* vddd_first = 0 ramps vdda at 0.1 us and vddd at 1.0 us; 1 swaps them.
+.param vddd_first=0
+.param vdda_ramp={0.1u + 0.9u*vddd_first}
+.param vddd_ramp={1.0u - 0.9u*vddd_first}
+
+* SUPPLIES
+vsup_a sup_a 0 pwl(0 0 {vdda_ramp} 0 {vdda_ramp + 0.2u} {vdd})
+rsup_a sup_a sup_ar 0.2
+lsup_a sup_ar vdda 1n
+vsup_d sup_d 0 pwl(0 0 {vddd_ramp} 0 {vddd_ramp + 0.2u} {vddd})
+rsup_d sup_d sup_dr 0.2
+lsup_d sup_dr vddd 1n
+
+* REFERENCE CLOCK
+* 32 MHz from 1.25 us. The 117th and last edge comes 6 cycles after en falls.
+vclk clk_s 0 pulse(0 {vddd} 1.25u 0.2n 0.2n 15.425n 31.25n 117)
+rclk clk_s clk_ref 50
+
+* RESET AND ENABLE
+vrst rst_s 0 pwl(0 0 1.6u 0 1.6002u {vddd})
+rrst rst_s rst_n 50
+ven en_s 0 pwl(0 0 2.003u 0 2.0032u {vddd} 4.6975u {vddd} 4.6977u 0)
+ren en_s en 50
+
+* LO STATIC AT EQUAL LEVELS, RF PORT QUIET
+vlo lo_s 0 1.1
+rlo_p lo_s lo_p 50
+rlo_n lo_s lo_n 50
+rrf 0 rf_in 50
+
+xdut vdda vddd 0 rf_in lo_p lo_n if_p if_n clk_ref rst_n en ready kotrx
+
+* IF LOAD
+cif_p if_p 0 0.5p
+cif_n if_n 0 0.5p
+rif if_p if_n 10k
+
+.control
+* BIAS READ ACROSS LOADS
+* Reference on its source resistor, LNA on the loss of Ld, balun halves and mixer on their
+* loads, LO buffer on its shared load.
+save vdda vddd sup_a sup_d vsup_a#branch vsup_d#branch if_p if_n ready en
+save xdut.bias_en xdut.if_en xdut.xanalog.xbias.rs xdut.xanalog.xld.mid xdut.xanalog.lna_out
+save xdut.xanalog.xcore.bal_p xdut.xanalog.xcore.bal_n xdut.xanalog.xlobuf.top
+
+* VDDD FIRST, UP TO RESET
+alterparam vddd_first=1
+reset
+tran 0.1n 1.55u 0 2n
+meas tran preset_b_a avg i(vsup_a) from=1.45u to=1.55u
+meas tran preset_b_d avg i(vsup_d) from=1.45u to=1.55u
+let preset_vddd_first_ua = -(preset_b_a + preset_b_d) * 1e6
+
+* VDDA FIRST, WAKE AND SLEEP
+alterparam vddd_first=0
+reset
+tran 0.1n 6u 0 1n
+meas tran vdda_only_a avg i(vsup_a) from=0.7u to=0.9u
+meas tran preset_a_a avg i(vsup_a) from=1.45u to=1.55u
+meas tran preset_a_d avg i(vsup_d) from=1.45u to=1.55u
+let preset_vdda_first_ua = -(preset_a_a + preset_a_d) * 1e6
+let vdda_only_ua = -vdda_only_a * 1e6
+let preset_ua = preset_vddd_first_ua
+if preset_vdda_first_ua > preset_ua
+  let preset_ua = preset_vdda_first_ua
+end
+if vdda_only_ua > preset_ua
+  let preset_ua = vdda_only_ua
+end
+
+meas tran ready_at when v(ready)=0.9 rise=1
+let ready_us = (ready_at - 2.003u) * 1e6
+
+let cm = (v(if_p) + v(if_n)) / 2
+let drop_ref = v(xdut.xanalog.xbias.rs)
+let drop_lna = v(xdut.xanalog.xld.mid) - v(xdut.xanalog.lna_out)
+let drop_balun_cg = v(vdda) - v(xdut.xanalog.xcore.bal_p)
+let drop_balun_cs = v(vdda) - v(xdut.xanalog.xcore.bal_n)
+let drop_mixer = 2 * v(vdda) - v(if_p) - v(if_n)
+let drop_lobuf = v(vdda) - v(xdut.xanalog.xlobuf.top)
+meas tran cm_ready find cm at=$&ready_at
+meas tran cm_final avg cm from=4.5u to=4.6u
+let if_cm_error_mv = abs(cm_ready - cm_final) * 1000
+let bias_error_pct = 0
+foreach block ref lna balun_cg balun_cs mixer lobuf
+  meas tran ready_$block find drop_$block at=$&ready_at
+  meas tran final_$block avg drop_$block from=4.5u to=4.6u
+  let bias_error_{$block}_pct = abs(ready_$block - final_$block) / abs(final_$block) * 100
+  if bias_error_{$block}_pct > bias_error_pct
+    let bias_error_pct = bias_error_{$block}_pct
+  end
+  print bias_error_{$block}_pct
+end
+
+meas tran if_en_fall when v(xdut.if_en)=0.9 fall=1
+meas tran bias_en_fall when v(xdut.bias_en)=0.9 fall=1
+let clamp_lead_ns = (bias_en_fall - if_en_fall) * 1e9
+
+meas tran sleep_a avg i(vsup_a) from=5.8u to=6u
+meas tran sleep_d avg i(vsup_d) from=5.8u to=6u
+let pd_ua = -(sleep_a + sleep_d) * 1e6
+
+print preset_vddd_first_ua preset_vdda_first_ua vdda_only_ua preset_ua
+print ready_us bias_error_pct if_cm_error_mv clamp_lead_ns pd_ua
+.endc
+.end

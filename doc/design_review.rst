@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below is a
+failing case that the reviewers worked through by hand, with its fix and the
+bench that now shows it. A second reading of the plan added the mixer case at
+the end. Figures quoted here are from the schematic at the typical corner unless
+a corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Balun left out of the IIP3 cascade
+     - At -17 dBm the balun input swings 0.28 V peak behind 16 dB of LNA
+       gain. A balun biased for gain (gm/Id near 15) holds only 0.15 to
+       0.2 V, so the chain lands at -21 to -23 dBm.
+     - high
+     - Balun in strong inversion with its CS half degenerated, LNA gain
+       held near its target and the margin taken after the mixer.
+     - ``iip3`` at tt, ss_cold and ss_hot. Balun alone in
+       ``benches/blocks/balun_iip3.sp``.
+   * - Wake-up counted in voltage time constants
+     - Four time constants leave 12 mV on a 0.65 V gate step, a 6 to 12 %
+       current error. The LNA gate resistor and Cdc alone reach 0.3 us.
+     - high
+     - Every current-setting gate within about 1 mV at ready. A ``fast``
+       bypass across the LNA gate resistor for 16 cycles, a 48-cycle bias
+       window and ready at most 55 cycles after en.
+     - ``wake`` (bias_error_pct per block, if_cm_error_mv) at every corner.
+   * - Sleep needs clock edges that may not come
+     - A core that stops clk_ref with en leaves the macro biased at 5.7 mA.
+     - high
+     - clk_ref must run for 6 cycles after en falls, and rst_n forces sleep
+       with no clock.
+     - ``wake`` stops the clock 6 cycles after en falls and reads pd_ua.
+       The sequencer's own reset test is still to come.
+   * - An unpowered VDDD reads as bias on
+     - With VDDA up and VDDD at 0 V, an active-high pd reads low and the
+       reference starts with no ready.
+     - high
+     - Active-high bias_en, fast and if_en, each with a weak res_high_po
+       pull-down at its VDDA-side buffer, and pd made on the VDDA side.
+     - ``wake`` ramps VDDA first and VDDD first and reads the supply
+       current before reset (row power_up_sleep).
+   * - The balun turns supply ripple into differential IF
+     - Ld ties the LNA output to vdda, and a 1 pF, 20 kOhm coupling passes
+       the ripple to the CS gate at 0.125.
+     - high
+     - The CS gate is coupled from the CG source node, whose 1/gm shunts
+       the ripple. Every coupling has R*C of 5 ns or less.
+     - ``psrr`` at every corner with eight mismatch samples.
+   * - Mixer and LO buffer headroom fails hot with low-corner poly
+     - At 80 C with low-corner res_high_po the I*R drops are 1.5 times
+       typical, the mixer stack needs 1.64 V from 1.62 V and the quad's
+       common source dips to 0.21 V.
+     - high
+     - Mixer load drop near 0.35 V at typical, LO levels from a VGS/R
+       current that follows the quad, common source at least 0.45 V.
+     - ``chain`` prints quad_cs_min_v at every corner (row
+       quad_headroom).
+   * - The mixer gain ignored the IF load
+     - 1 kOhm against 5 kOhm per side is 1.6 dB below (2/pi)*gm*RL.
+     - medium
+     - The mixer gain counts the 0.5 pF and 10 kOhm IF load, which every
+       bench carries.
+     - ``chain`` with the IF load. The model bench is still to come.
+   * - The wake bench would read a bias current from a switched-off branch
+     - The off half of the LO buffer carries tens of nA, so a 2 % tail error
+       moves it by 6 %.
+     - medium
+     - The LO buffer current is read on its shared load, with lo_p and lo_n
+       held at equal levels.
+     - ``wake`` at every corner.
