@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Convert a Yosys gate netlist of sky130_fd_sc_hd cells into a SPICE subcircuit."""
-
 import argparse
 import os
 import re
@@ -75,7 +73,7 @@ def parse_verilog(path):
 def main():
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write a Yosys netlist of sky130_fd_sc_hd cells as a SPICE subcircuit.")
     parser.add_argument("verilog")
     parser.add_argument("output")
     parser.add_argument("--cells", default=kit, help="kit SPICE file with the cell .subckt lines")

@@ -9,7 +9,7 @@ hierarchy -check -top kotrx_seq
 synth -top kotrx_seq -flatten
 
 # MAP TO SKY130_FD_SC_HD
-# Power-gating and isolation cells are kept out because they need extra rails.
+# Low-power flow cells (some need a KAPWR rail) and probe cells stay out of plain logic.
 set avoid {-dont_use *lpflow* -dont_use *probe*}
 dfflibmap -liberty $liberty {*}$avoid
 abc -liberty $liberty {*}$avoid
