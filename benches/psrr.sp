@@ -16,14 +16,15 @@ alter vsup ac=1
 save if_p if_n vdda
 ac lin 1 1e6 1e6
 let state_a = db((v(if_p) - v(if_n)) / v(vdda))
+set state_a_db = $&state_a
 alter vlo_p dc=0.9
 alter vlo_n dc=1.3
 ac lin 1 1e6 1e6
-let state_b = db((v(if_p) - v(if_n)) / v(vdda))
-let supply_to_if_db = state_a
-if state_b > state_a
-  let supply_to_if_db = state_b
+let supply_to_if_db = db((v(if_p) - v(if_n)) / v(vdda))
+if $state_a_db gt supply_to_if_db
+  let supply_to_if_db = $state_a_db
 end
+echo "state_a_db = $state_a_db"
 print supply_to_if_db
 .endc
 .end

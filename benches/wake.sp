@@ -75,10 +75,10 @@ meas tran preset_a_d avg i(vsup_d) from=1.45u to=1.55u
 let preset_vdda_first_ua = -(preset_a_a + preset_a_d) * 1e6
 let vdda_only_ua = -vdda_only_a * 1e6
 let preset_ua = preset_vddd_first_ua
-if preset_vdda_first_ua > preset_ua
+if preset_vdda_first_ua gt preset_ua
   let preset_ua = preset_vdda_first_ua
 end
-if vdda_only_ua > preset_ua
+if vdda_only_ua gt preset_ua
   let preset_ua = vdda_only_ua
 end
 
@@ -100,7 +100,7 @@ foreach block ref lna balun_cg balun_cs mixer lobuf
   meas tran ready_$block find drop_$block at=$&ready_at
   meas tran final_$block avg drop_$block from=4.5u to=4.6u
   let bias_error_{$block}_pct = abs(ready_$block - final_$block) / abs(final_$block) * 100
-  if bias_error_{$block}_pct > bias_error_pct
+  if bias_error_{$block}_pct gt bias_error_pct
     let bias_error_pct = bias_error_{$block}_pct
   end
   print bias_error_{$block}_pct
