@@ -26,14 +26,14 @@ rsup_d sup_d sup_dr 0.2
 lsup_d sup_dr vddd 1n
 
 * REFERENCE CLOCK
-* 32 MHz from 1.25 us. The 117th and last edge comes 6 cycles after en falls.
-vclk clk_s 0 pulse(0 {vddd} 1.25u 0.2n 0.2n 15.425n 31.25n 117)
+* 32 MHz from 1.55 us. The 93rd and last edge comes 6 cycles after en falls.
+vclk clk_s 0 pulse(0 {vddd} 1.55u 0.2n 0.2n 15.425n 31.25n 93)
 rclk clk_s clk_ref 50
 
 * RESET AND ENABLE
 vrst rst_s 0 pwl(0 0 1.6u 0 1.6002u {vddd})
 rrst rst_s rst_n 50
-ven en_s 0 pwl(0 0 2.003u 0 2.0032u {vddd} 4.6975u {vddd} 4.6977u 0)
+ven en_s 0 pwl(0 0 1.703u 0 1.7032u {vddd} 4.2475u {vddd} 4.2477u 0)
 ren en_s en 50
 
 * LO STATIC AT EQUAL LEVELS, RF PORT QUIET
@@ -58,23 +58,23 @@ save xdut.bias_en xdut.if_en xdut.xanalog.xbias.rs xdut.xanalog.xld.mid xdut.xan
 save xdut.xanalog.xcore.bal_p xdut.xanalog.xcore.bal_n xdut.xanalog.xlobuf.top
 
 * VDDD FIRST, UP TO RESET
+* A second analysis opens a new plot, so this run's figure is kept in a variable.
 alterparam vddd_first=1
 reset
-tran 0.1n 1.55u 0 2n
-meas tran preset_b_a avg i(vsup_a) from=1.45u to=1.55u
-meas tran preset_b_d avg i(vsup_d) from=1.45u to=1.55u
-let preset_vddd_first_ua = -(preset_b_a + preset_b_d) * 1e6
+tran 0.1n 1.5u 0 2n
+meas tran vddd_first_a avg i(vsup_a) from=1.4u to=1.5u
+let preset_vddd_first_ua = -vddd_first_a * 1e6
+set preset_vddd_first_ua = $&preset_vddd_first_ua
 
 * VDDA FIRST, WAKE AND SLEEP
 alterparam vddd_first=0
 reset
-tran 0.1n 6u 0 1n
+tran 0.1n 5.2u 0 2n
 meas tran vdda_only_a avg i(vsup_a) from=0.7u to=0.9u
-meas tran preset_a_a avg i(vsup_a) from=1.45u to=1.55u
-meas tran preset_a_d avg i(vsup_d) from=1.45u to=1.55u
-let preset_vdda_first_ua = -(preset_a_a + preset_a_d) * 1e6
+meas tran vdda_first_a avg i(vsup_a) from=1.4u to=1.5u
 let vdda_only_ua = -vdda_only_a * 1e6
-let preset_ua = preset_vddd_first_ua
+let preset_vdda_first_ua = -vdda_first_a * 1e6
+let preset_ua = $preset_vddd_first_ua
 if preset_vdda_first_ua gt preset_ua
   let preset_ua = preset_vdda_first_ua
 end
@@ -83,7 +83,7 @@ if vdda_only_ua gt preset_ua
 end
 
 meas tran ready_at when v(ready)=0.9 rise=1
-let ready_us = (ready_at - 2.003u) * 1e6
+let ready_us = (ready_at - 1.703u) * 1e6
 
 let cm = (v(if_p) + v(if_n)) / 2
 let drop_ref = v(xdut.xanalog.xbias.rs)
@@ -93,28 +93,29 @@ let drop_balun_cs = v(vdda) - v(xdut.xanalog.xcore.bal_n)
 let drop_mixer = 2 * v(vdda) - v(if_p) - v(if_n)
 let drop_lobuf = v(vdda) - v(xdut.xanalog.xlobuf.top)
 meas tran cm_ready find cm at=$&ready_at
-meas tran cm_final avg cm from=4.5u to=4.6u
+meas tran cm_final avg cm from=4.1u to=4.2u
 let if_cm_error_mv = abs(cm_ready - cm_final) * 1000
 let bias_error_pct = 0
 foreach block ref lna balun_cg balun_cs mixer lobuf
   meas tran ready_$block find drop_$block at=$&ready_at
-  meas tran final_$block avg drop_$block from=4.5u to=4.6u
-  let bias_error_{$block}_pct = abs(ready_$block - final_$block) / abs(final_$block) * 100
-  if bias_error_{$block}_pct gt bias_error_pct
-    let bias_error_pct = bias_error_{$block}_pct
+  meas tran final_$block avg drop_$block from=4.1u to=4.2u
+  let error_$block = abs(ready_$block - final_$block) / abs(final_$block) * 100
+  if error_$block gt bias_error_pct
+    let bias_error_pct = error_$block
   end
-  print bias_error_{$block}_pct
+  echo "bias_error_{$block}_pct = $&error_$block"
 end
 
 meas tran if_en_fall when v(xdut.if_en)=0.9 fall=1
 meas tran bias_en_fall when v(xdut.bias_en)=0.9 fall=1
 let clamp_lead_ns = (bias_en_fall - if_en_fall) * 1e9
 
-meas tran sleep_a avg i(vsup_a) from=5.8u to=6u
-meas tran sleep_d avg i(vsup_d) from=5.8u to=6u
+meas tran sleep_a avg i(vsup_a) from=5.0u to=5.2u
+meas tran sleep_d avg i(vsup_d) from=5.0u to=5.2u
 let pd_ua = -(sleep_a + sleep_d) * 1e6
 
-print preset_vddd_first_ua preset_vdda_first_ua vdda_only_ua preset_ua
+echo "preset_vddd_first_ua = $preset_vddd_first_ua"
+print preset_vdda_first_ua vdda_only_ua preset_ua
 print ready_us bias_error_pct if_cm_error_mv clamp_lead_ns pd_ua
 .endc
 .end
