@@ -69,7 +69,7 @@ set preset_vddd_first_ua = $&preset_vddd_first_ua
 * VDDA FIRST, WAKE AND SLEEP
 alterparam vddd_first=0
 reset
-tran 0.1n 5.2u 0 2n
+tran 0.1n 9u 0 2n
 meas tran vdda_only_a avg i(vsup_a) from=0.7u to=0.9u
 meas tran vdda_first_a avg i(vsup_a) from=1.4u to=1.5u
 let vdda_only_ua = -vdda_only_a * 1e6
@@ -99,19 +99,21 @@ let bias_error_pct = 0
 foreach block ref lna balun_cg balun_cs mixer lobuf
   meas tran ready_$block find drop_$block at=$&ready_at
   meas tran final_$block avg drop_$block from=4.1u to=4.2u
-  let error_$block = abs(ready_$block - final_$block) / abs(final_$block) * 100
-  if error_$block gt bias_error_pct
-    let bias_error_pct = error_$block
+  let bias_error_pct_$block = abs(ready_$block - final_$block) / abs(final_$block) * 100
+  if bias_error_pct_$block gt bias_error_pct
+    let bias_error_pct = bias_error_pct_$block
   end
-  echo "bias_error_{$block}_pct = $&error_$block"
+  print bias_error_pct_$block
 end
 
 meas tran if_en_fall when v(xdut.if_en)=0.9 fall=1
 meas tran bias_en_fall when v(xdut.bias_en)=0.9 fall=1
 let clamp_lead_ns = (bias_en_fall - if_en_fall) * 1e9
 
-meas tran sleep_a avg i(vsup_a) from=5.0u to=5.2u
-meas tran sleep_d avg i(vsup_d) from=5.0u to=5.2u
+* The vdda current keeps falling for about 3 us after sleep (6.6 uA after 0.2 us,
+* 0.25 uA after 3.6 us at tt), so the sleep current is read 4 us after bias_en falls.
+meas tran sleep_a avg i(vsup_a) from=8.5u to=9u
+meas tran sleep_d avg i(vsup_d) from=8.5u to=9u
 let pd_ua = -(sleep_a + sleep_d) * 1e6
 
 echo "preset_vddd_first_ua = $preset_vddd_first_ua"

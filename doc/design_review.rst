@@ -77,3 +77,14 @@ a corner is named.
      - The LO buffer current is read on its shared load, with lo_p and lo_n
        held at equal levels.
      - ``wake`` at every corner.
+   * - Mixer IIP3 out of reach at ss_cold with a constant-gm bias
+     - At ss_cold the load drop of a constant-gm mixer is 0.21 V. A gain of
+       6 dB then needs gm/I of 15 per volt, about 0.13 V of overdrive and an
+       input IIP3 near 0.44 V peak against 0.8 V, which sets the chain below
+       -17 dBm.
+     - high
+     - The mixer takes its tail current from a VGS/R loop like the LO
+       buffer's, so its drops follow VGS. Mixer alone at ss_cold: 6.8 dB and
+       0.77 V peak (the constant-gm cell gave 4.1 to 4.7 dB and 0.23 to
+       0.27 V). The chain IIP3 is -13.7 dBm at tt and -12.1 dBm at ss_cold.
+     - ``iip3`` at tt, ss_cold and ss_hot; ``benches/blocks/mixer_iip3.sp``.
