@@ -92,9 +92,13 @@ let drop_balun_cg = v(vdda) - v(xdut.xanalog.xcore.bal_p)
 let drop_balun_cs = v(vdda) - v(xdut.xanalog.xcore.bal_n)
 let drop_mixer = 2 * v(vdda) - v(if_p) - v(if_n)
 let drop_lobuf = v(vdda) - v(xdut.xanalog.xlobuf.top)
-meas tran cm_ready find cm at=$&ready_at
+* meas keeps 7 digits, so the common mode is compared as a deviation from its
+* rounded final value to resolve microvolts.
 meas tran cm_final avg cm from=4.1u to=4.2u
-let if_cm_error_mv = abs(cm_ready - cm_final) * 1000
+let cm_deviation = cm - cm_final
+meas tran deviation_ready find cm_deviation at=$&ready_at
+meas tran deviation_final avg cm_deviation from=4.1u to=4.2u
+let if_cm_error_mv = abs(deviation_ready - deviation_final) * 1000
 let bias_error_pct = 0
 foreach block ref lna balun_cg balun_cs mixer lobuf
   meas tran ready_$block find drop_$block at=$&ready_at
