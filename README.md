@@ -22,16 +22,17 @@ of the Q = 5 gate coil counted as part of the 50 ohm.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, each from
-`signoff sim signoff/kotrx.toml BENCH --corner CORNER` run on 2026-12-22 (the
-bench is named in the second column). Nothing is extracted yet and there is no
-model yet. Rows marked own are the project's, the others are the
-specification's.
+All figures are from the schematic with estimated wire loads, made by the
+sign-off run of CI (`signoff run signoff/kotrx.toml`) on a fresh clone of
+commit 7fc4118 on 2026-12-22. Active power away from tt is not judged there and
+comes from `signoff sim signoff/kotrx.toml chain --corner CORNER` on the same
+day. Nothing is extracted yet and there is no model yet. Rows marked own are the
+project's, the others are the specification's.
 
 | Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | State |
 |---|---|---|---|---|---|---|---|
 | function_tt | chain.gain_db | >= 18 dB, tt | 26.76 | | | | met |
-| gain | chain.gain_db | >= 18 dB | 26.76 | 25.23 | 24.07 | 26.43 | met on the schematic, extracted core pending |
+| gain | chain.gain_db | >= 18 dB | 26.76 | 25.23 | 24.06 | 26.43 | met on the schematic, extracted core pending |
 | active_power | chain.power_mw | <= 20 mW, tt | 10.76 | 7.82 | 8.92 | 15.66 | met |
 | noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.70 | 8.50 | 8.76 | 5.47 | met |
 | s11 | s11.s11_max_db | <= -9 dB | -18.24 | -12.24 | -12.62 | -17.61 | met on the schematic, extracted core pending |
@@ -51,9 +52,9 @@ specification's.
 | power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.29 | 0.29 | 0.45 | 0.57 | met |
 | sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | met |
 
-The bench runs time at about 30 s for chain, iip3 and the typical corner of
-each AC bench, and about 4.5 minutes for wake, which simulates the sequencer's
-74 cells as transistors. CI_TIME_LINE
+That CI run took 5 minutes 46 seconds of wall time (25 CPU-minutes) on 8 cores.
+The wake bench, which simulates the sequencer's 74 cells as transistors, sets
+it at about 4.5 minutes. Chain and iip3 take about 30 seconds a corner.
 
 ## Use
 
