@@ -1,6 +1,5 @@
 * kotrx_lna stability, Edwards-Sinsky mu from 0.1 to 10 GHz
 .include models.spice
-.param lg=5.4n ls=1.0n ld=6n
 
 * SUPPLY AND BIAS
 Vsup sup 0 {vdd}
@@ -14,9 +13,9 @@ Vfast fast 0 0
 * Port 2 sits behind an ideal DC block so the port leaves the drain bias alone.
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 XCdc p1 rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=4 m=4
-XLg rfin gate kotrx_coil l={lg}
-XLs source 0 kotrx_coil l={ls}
-XLd vdda out kotrx_coil l={ld}
+XLg rfin gate kotrx_coil l={lg_coil}
+XLs source 0 kotrx_coil l={ls_coil}
+XLd vdda out kotrx_coil l={ld_coil}
 XLNA vdda 0 gate source out fast ib kotrx_lna
 Cblock out p2 1u
 V2 p2 0 dc 0 ac 0 portnum 2 z0 50

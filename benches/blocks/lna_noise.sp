@@ -1,6 +1,5 @@
 * kotrx_lna noise figure at 2.44 GHz, port to balun differential output
 .include models.spice
-.param lg=5.4n ls=1.0n ld=6n
 
 * SUPPLY AND BIAS
 Vsup sup 0 {vdd}
@@ -15,9 +14,9 @@ Vfast fast 0 0
 Vemf emf 0 dc 0 ac 1
 Rport emf port 50 noisy=0
 XCdc port rfin sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=4 m=4
-XLg rfin gate kotrx_coil l={lg}
-XLs source 0 kotrx_coil l={ls}
-XLd vdda out kotrx_coil l={ld}
+XLg rfin gate kotrx_coil l={lg_coil}
+XLs source 0 kotrx_coil l={ls_coil}
+XLd vdda out kotrx_coil l={ld_coil}
 XLNA vdda 0 gate source out fast ib kotrx_lna
 XBAL vdda 0 out outp outn ibb kotrx_balun
 Cmixp outp 0 100f
