@@ -103,8 +103,36 @@ C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=RL2 W=2.85 L=1.25 model=res
 C {lab_pin.sym} 1600 -430 0 1 {name=l65 lab=top}
 C {lab_pin.sym} 1600 -370 0 1 {name=l66 lab=lop}
 C {lab_pin.sym} 1580 -400 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RSH W=40 L=0.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RSH W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -730 0 1 {name=l68 lab=vdda}
 C {lab_pin.sym} 1500 -670 0 1 {name=l69 lab=top}
 C {lab_pin.sym} 1480 -700 0 0 {name=l70 lab=vss}
 T {13 ohm, reads the pair current} 1540 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 -730 0 0 {name=RSH_1 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -760 0 1 {name=l68s1 lab=vdda}
+C {lab_pin.sym} 2020 -700 0 1 {name=l69s1 lab=top}
+C {lab_pin.sym} 2000 -730 0 0 {name=l70s1 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 -580 0 0 {name=RSH_2 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -610 0 1 {name=l68s2 lab=vdda}
+C {lab_pin.sym} 2020 -550 0 1 {name=l69s2 lab=top}
+C {lab_pin.sym} 2000 -580 0 0 {name=l70s2 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 -430 0 0 {name=RSH_3 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -460 0 1 {name=l68s3 lab=vdda}
+C {lab_pin.sym} 2020 -400 0 1 {name=l69s3 lab=top}
+C {lab_pin.sym} 2000 -430 0 0 {name=l70s3 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 -280 0 0 {name=RSH_4 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -310 0 1 {name=l68s4 lab=vdda}
+C {lab_pin.sym} 2020 -250 0 1 {name=l69s4 lab=top}
+C {lab_pin.sym} 2000 -280 0 0 {name=l70s4 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 -130 0 0 {name=RSH_5 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -160 0 1 {name=l68s5 lab=vdda}
+C {lab_pin.sym} 2020 -100 0 1 {name=l69s5 lab=top}
+C {lab_pin.sym} 2000 -130 0 0 {name=l70s5 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 20 0 0 {name=RSH_6 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 -10 0 1 {name=l68s6 lab=vdda}
+C {lab_pin.sym} 2020 50 0 1 {name=l69s6 lab=top}
+C {lab_pin.sym} 2000 20 0 0 {name=l70s6 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2020 170 0 0 {name=RSH_7 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 140 0 1 {name=l68s7 lab=vdda}
+C {lab_pin.sym} 2020 200 0 1 {name=l69s7 lab=top}
+C {lab_pin.sym} 2000 170 0 0 {name=l70s7 lab=vss}
