@@ -9,9 +9,9 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth chain bench test signoff check clean
+.PHONY: all netlist synth layout chain bench test signoff check clean
 
-all: netlist synth
+all: netlist synth layout
 
 # ONE BENCH AT ONE CORNER
 chain: all
@@ -56,3 +56,17 @@ build/kotrx_seq.v: rtl/kotrx_seq.sv synth/kotrx_seq.tcl
 
 build/kotrx_seq.spice: build/kotrx_seq.v scripts/cells2spice.py
 	scripts/cells2spice.py $< $@
+
+# LAYOUT
+# Each script draws one cell on the kit's device generators and writes it, with the
+# generated device cells, into build/layout. The core places the three leaves.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := kotrx_lna kotrx_balun kotrx_mixer
+layout: $(DRAWN:%=build/layout/%.mag) build/layout/kotrx_core.mag
+
+build/layout/%.mag: layout/%.tcl layout/common.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "no $@" >&2; exit 1; }
+
+build/layout/kotrx_core.mag: $(DRAWN:%=build/layout/%.mag)

@@ -25,11 +25,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 W=18.52 L=18.52 MF=1 model=
 C {lab_pin.sym} 300 -30 0 1 {name=l12 lab=gate}
 C {lab_pin.sym} 300 30 0 1 {name=l13 lab=source}
 T {Cex, sets the effective wT with Ls} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C2 W=16.09 L=16.09 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C2 W=11.7 L=11.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 1 {name=l14 lab=tank}
 C {lab_pin.sym} 300 -270 0 1 {name=l15 lab=vss}
 T {resonates Ld with the balun input} 340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=R4 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=R4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -630 0 1 {name=l16 lab=out}
 C {lab_pin.sym} 300 -570 0 1 {name=l17 lab=tank}
 C {lab_pin.sym} 280 -600 0 0 {name=l18 lab=vss}
@@ -67,39 +67,39 @@ C {iopin.sym} -400 -80 0 0 {name=p4 lab=source}
 C {opin.sym} -400 -40 0 0 {name=p5 lab=out}
 C {ipin.sym} -400 0 0 0 {name=p6 lab=fast}
 C {ipin.sym} -400 40 0 0 {name=p7 lab=ib}
-C {sky130_fd_pr/res_high_po.sym} 1620 -630 0 0 {name=R4_1 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 -630 0 0 {name=R4_1 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 -660 0 1 {name=l16s1 lab=out}
 C {lab_pin.sym} 1620 -600 0 1 {name=l17s1 lab=tank}
 C {lab_pin.sym} 1600 -630 0 0 {name=l18s1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -480 0 0 {name=R4_2 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 -480 0 0 {name=R4_2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 -510 0 1 {name=l16s2 lab=out}
 C {lab_pin.sym} 1620 -450 0 1 {name=l17s2 lab=tank}
 C {lab_pin.sym} 1600 -480 0 0 {name=l18s2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -330 0 0 {name=R4_3 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 -330 0 0 {name=R4_3 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 -360 0 1 {name=l16s3 lab=out}
 C {lab_pin.sym} 1620 -300 0 1 {name=l17s3 lab=tank}
 C {lab_pin.sym} 1600 -330 0 0 {name=l18s3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -180 0 0 {name=R4_4 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 -180 0 0 {name=R4_4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 -210 0 1 {name=l16s4 lab=out}
 C {lab_pin.sym} 1620 -150 0 1 {name=l17s4 lab=tank}
 C {lab_pin.sym} 1600 -180 0 0 {name=l18s4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -30 0 0 {name=R4_5 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 -30 0 0 {name=R4_5 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 -60 0 1 {name=l16s5 lab=out}
 C {lab_pin.sym} 1620 0 0 1 {name=l17s5 lab=tank}
 C {lab_pin.sym} 1600 -30 0 0 {name=l18s5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 120 0 0 {name=R4_6 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 120 0 0 {name=R4_6 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 90 0 1 {name=l16s6 lab=out}
 C {lab_pin.sym} 1620 150 0 1 {name=l17s6 lab=tank}
 C {lab_pin.sym} 1600 120 0 0 {name=l18s6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 270 0 0 {name=R4_7 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 270 0 0 {name=R4_7 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 240 0 1 {name=l16s7 lab=out}
 C {lab_pin.sym} 1620 300 0 1 {name=l17s7 lab=tank}
 C {lab_pin.sym} 1600 270 0 0 {name=l18s7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 420 0 0 {name=R4_8 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 420 0 0 {name=R4_8 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 390 0 1 {name=l16s8 lab=out}
 C {lab_pin.sym} 1620 450 0 1 {name=l17s8 lab=tank}
 C {lab_pin.sym} 1600 420 0 0 {name=l18s8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 570 0 0 {name=R4_9 W=5.73 L=0.63 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1620 570 0 0 {name=R4_9 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1620 540 0 1 {name=l16s9 lab=out}
 C {lab_pin.sym} 1620 600 0 1 {name=l17s9 lab=tank}
 C {lab_pin.sym} 1600 570 0 0 {name=l18s9 lab=vss}

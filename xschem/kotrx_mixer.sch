@@ -103,11 +103,11 @@ T {0.5 pF, 4.5 ns with RBP and the source} 1440 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -200 0 0 {name=CCN W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 -230 0 1 {name=l63 lab=rfn}
 C {lab_pin.sym} 1600 -170 0 1 {name=l64 lab=gn}
-C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=RBP W=0.69 L=16.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 100 0 0 {name=RBP W=0.69 L=6.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 70 0 1 {name=l65 lab=rf_b}
 C {lab_pin.sym} 1400 130 0 1 {name=l66 lab=gp}
 C {lab_pin.sym} 1380 100 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=RBN W=0.69 L=16.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=RBN W=0.69 L=6.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 70 0 1 {name=l68 lab=rf_b}
 C {lab_pin.sym} 1600 130 0 1 {name=l69 lab=gn}
 C {lab_pin.sym} 1580 100 0 0 {name=l70 lab=vss}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 2020 -30 0 1 {name=l75 lab=cs_n}
 C {lab_pin.sym} 1980 0 0 0 {name=l76 lab=gn}
 C {lab_pin.sym} 2020 30 0 1 {name=l77 lab=sn}
 C {lab_pin.sym} 2020 0 0 1 {name=l78 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=RS1 W=5.73 L=1.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 200 0 0 {name=RS1 W=5.73 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 170 0 1 {name=l79 lab=sp}
 C {lab_pin.sym} 1800 230 0 1 {name=l80 lab=tail}
 C {lab_pin.sym} 1780 200 0 0 {name=l81 lab=vss}
 T {40 ohm, IIP3 against gain} 1840 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RS2 W=5.73 L=1.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RS2 W=5.73 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 170 0 1 {name=l82 lab=sn}
 C {lab_pin.sym} 2000 230 0 1 {name=l83 lab=tail}
 C {lab_pin.sym} 1980 200 0 0 {name=l84 lab=vss}
@@ -195,19 +195,19 @@ C {lab_pin.sym} 2920 -70 0 1 {name=l127 lab=ifp}
 C {lab_pin.sym} 2880 -100 0 0 {name=l128 lab=if_en}
 C {lab_pin.sym} 2920 -130 0 1 {name=l129 lab=ifn}
 C {lab_pin.sym} 2920 -100 0 1 {name=l130 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 3320 -680 0 0 {name=RS1_1 W=5.73 L=1.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3320 -680 0 0 {name=RS1_1 W=5.73 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3320 -710 0 1 {name=l79s1 lab=sp}
 C {lab_pin.sym} 3320 -650 0 1 {name=l80s1 lab=tail}
 C {lab_pin.sym} 3300 -680 0 0 {name=l81s1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3320 -530 0 0 {name=RS1_2 W=5.73 L=1.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3320 -530 0 0 {name=RS1_2 W=5.73 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3320 -560 0 1 {name=l79s2 lab=sp}
 C {lab_pin.sym} 3320 -500 0 1 {name=l80s2 lab=tail}
 C {lab_pin.sym} 3300 -530 0 0 {name=l81s2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3320 -380 0 0 {name=RS2_1 W=5.73 L=1.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3320 -380 0 0 {name=RS2_1 W=5.73 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3320 -410 0 1 {name=l82s1 lab=sn}
 C {lab_pin.sym} 3320 -350 0 1 {name=l83s1 lab=tail}
 C {lab_pin.sym} 3300 -380 0 0 {name=l84s1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3320 -230 0 0 {name=RS2_2 W=5.73 L=1.01 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3320 -230 0 0 {name=RS2_2 W=5.73 L=2.71 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3320 -260 0 1 {name=l82s2 lab=sn}
 C {lab_pin.sym} 3320 -200 0 1 {name=l83s2 lab=tail}
 C {lab_pin.sym} 3300 -230 0 0 {name=l84s2 lab=vss}

@@ -1,0 +1,41 @@
+# DRAWING PRIMITIVES
+# Coordinates are in microns.
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name FreeSans 0.4 0 0 0 c $layer
+    port make
+}
+
+# One kit device from Magic's own generator, its lower left corner at (x, y).
+proc device {generator instance x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sky130::$generator $instance {*}$args
+    select cell $instance
+    move to ${x}um ${y}um
+    select clear
+}
+
+# Bounding box of an instance in microns: x1 y1 x2 y2.
+proc bounds {instance} {
+    select cell $instance
+    set scale [expr {[cif scale out] * 1.0}]
+    set result {}
+    foreach value [box values] { lappend result [expr {$value * $scale}] }
+    select clear
+    return $result
+}
+
+# WRITING
+proc finish {cell} {
+    select top cell
+    cd build/layout
+    writeall force
+    save $cell
+    quit -noprompt
+}
