@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth layout chain bench test signoff check clean
+.PHONY: all netlist synth layout chain bench crossings test signoff check clean
 
 all: netlist synth layout
 
@@ -70,3 +70,8 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl
 	@test -s $@ || { echo "no $@" >&2; exit 1; }
 
 build/layout/kotrx_core.mag: $(DRAWN:%=build/layout/%.mag)
+
+# CROSSINGS
+# Corners outside the lock, run by hand and recorded in doc/crossings.rst.
+crossings: all
+	signoff run benches/crossings.toml

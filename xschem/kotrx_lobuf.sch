@@ -94,45 +94,77 @@ C {lab_pin.sym} 1620 -130 0 1 {name=l58 lab=lop}
 C {lab_pin.sym} 1580 -100 0 0 {name=l59 lab=lo_n}
 C {lab_pin.sym} 1620 -70 0 1 {name=l60 lab=tail}
 C {lab_pin.sym} 1620 -100 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RL1 W=2.85 L=1.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RL1 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 -430 0 1 {name=l62 lab=top}
 C {lab_pin.sym} 1400 -370 0 1 {name=l63 lab=lon}
 C {lab_pin.sym} 1380 -400 0 0 {name=l64 lab=vss}
-T {0.46 V pk diff at the quad} 1440 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=RL2 W=2.85 L=1.25 model=res_high_po spiceprefix=X mult=1}
+T {0.37 to 0.41 V pk diff at the quad} 1440 -460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=RL2 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -430 0 1 {name=l65 lab=top}
 C {lab_pin.sym} 1600 -370 0 1 {name=l66 lab=lop}
 C {lab_pin.sym} 1580 -400 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RSH W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RSH W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -730 0 1 {name=l68 lab=vdda}
 C {lab_pin.sym} 1500 -670 0 1 {name=l69 lab=top}
 C {lab_pin.sym} 1480 -700 0 0 {name=l70 lab=vss}
-T {13 ohm, reads the pair current} 1540 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2020 -730 0 0 {name=RSH_1 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+T {6.3 ohm in 16 strips, reads the pair current} 1540 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 -730 0 0 {name=RSH_1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -760 0 1 {name=l68s1 lab=vdda}
 C {lab_pin.sym} 2020 -700 0 1 {name=l69s1 lab=top}
 C {lab_pin.sym} 2000 -730 0 0 {name=l70s1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -580 0 0 {name=RSH_2 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 -580 0 0 {name=RSH_2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -610 0 1 {name=l68s2 lab=vdda}
 C {lab_pin.sym} 2020 -550 0 1 {name=l69s2 lab=top}
 C {lab_pin.sym} 2000 -580 0 0 {name=l70s2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -430 0 0 {name=RSH_3 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 -430 0 0 {name=RSH_3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -460 0 1 {name=l68s3 lab=vdda}
 C {lab_pin.sym} 2020 -400 0 1 {name=l69s3 lab=top}
 C {lab_pin.sym} 2000 -430 0 0 {name=l70s3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -280 0 0 {name=RSH_4 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 -280 0 0 {name=RSH_4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -310 0 1 {name=l68s4 lab=vdda}
 C {lab_pin.sym} 2020 -250 0 1 {name=l69s4 lab=top}
 C {lab_pin.sym} 2000 -280 0 0 {name=l70s4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -130 0 0 {name=RSH_5 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 -130 0 0 {name=RSH_5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -160 0 1 {name=l68s5 lab=vdda}
 C {lab_pin.sym} 2020 -100 0 1 {name=l69s5 lab=top}
 C {lab_pin.sym} 2000 -130 0 0 {name=l70s5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 20 0 0 {name=RSH_6 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 20 0 0 {name=RSH_6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 -10 0 1 {name=l68s6 lab=vdda}
 C {lab_pin.sym} 2020 50 0 1 {name=l69s6 lab=top}
 C {lab_pin.sym} 2000 20 0 0 {name=l70s6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 170 0 0 {name=RSH_7 W=5.73 L=0.56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2020 170 0 0 {name=RSH_7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2020 140 0 1 {name=l68s7 lab=vdda}
 C {lab_pin.sym} 2020 200 0 1 {name=l69s7 lab=top}
 C {lab_pin.sym} 2000 170 0 0 {name=l70s7 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 -730 0 0 {name=RSH_8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -760 0 1 {name=l68s8 lab=vdda}
+C {lab_pin.sym} 2320 -700 0 1 {name=l69s8 lab=top}
+C {lab_pin.sym} 2300 -730 0 0 {name=l70s8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 -580 0 0 {name=RSH_9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -610 0 1 {name=l68s9 lab=vdda}
+C {lab_pin.sym} 2320 -550 0 1 {name=l69s9 lab=top}
+C {lab_pin.sym} 2300 -580 0 0 {name=l70s9 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 -430 0 0 {name=RSH_10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -460 0 1 {name=l68s10 lab=vdda}
+C {lab_pin.sym} 2320 -400 0 1 {name=l69s10 lab=top}
+C {lab_pin.sym} 2300 -430 0 0 {name=l70s10 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 -280 0 0 {name=RSH_11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -310 0 1 {name=l68s11 lab=vdda}
+C {lab_pin.sym} 2320 -250 0 1 {name=l69s11 lab=top}
+C {lab_pin.sym} 2300 -280 0 0 {name=l70s11 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 -130 0 0 {name=RSH_12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -160 0 1 {name=l68s12 lab=vdda}
+C {lab_pin.sym} 2320 -100 0 1 {name=l69s12 lab=top}
+C {lab_pin.sym} 2300 -130 0 0 {name=l70s12 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 20 0 0 {name=RSH_13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -10 0 1 {name=l68s13 lab=vdda}
+C {lab_pin.sym} 2320 50 0 1 {name=l69s13 lab=top}
+C {lab_pin.sym} 2300 20 0 0 {name=l70s13 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 170 0 0 {name=RSH_14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 140 0 1 {name=l68s14 lab=vdda}
+C {lab_pin.sym} 2320 200 0 1 {name=l69s14 lab=top}
+C {lab_pin.sym} 2300 170 0 0 {name=l70s14 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2320 320 0 0 {name=RSH_15 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 290 0 1 {name=l68s15 lab=vdda}
+C {lab_pin.sym} 2320 350 0 1 {name=l69s15 lab=top}
+C {lab_pin.sym} 2300 320 0 0 {name=l70s15 lab=vss}
