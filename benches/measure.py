@@ -132,7 +132,10 @@ def nf_dsb_db(path, source, block, folding):
     # ngspice lists a device's total and then its parts (NAME.id, NAME_thermal), so keep the totals
     totals = {name: value for name, value in entries.items()
               if not any(name.startswith(other) and name[len(other)] in "._" for other in entries if other != name)}
-    mixer = sum(value ** 2 for name, value in totals.items() if f".{block}." in name)
+    folded = [value ** 2 for name, value in totals.items() if f".{block}." in name]
+    if not folded:
+        raise MeasureError(f"{path}: no device of {block} to fold")
+    mixer = sum(folded)
     if own <= 0:
         raise MeasureError("the source resistor shows no noise")
     return 10 * math.log10((total ** 2 + (folding - 1) * mixer) / own ** 2)

@@ -113,12 +113,18 @@ def test_nf_takes_the_worse_state_in_both_orders(order):
     ("gain", "wave_one_column.txt", "--emf", "1e-3", "--freq", "1e7", "--start", "0"),
     ("iip3", "wave_garbled.txt", "--emf", "1e-3", "--start", "0"),
     ("nf", "noise_no_total.txt"),
+    ("nf", "noise_no_mixer.txt"),
     ("nf", "noise_state_a.txt", "missing.txt"),
 ])
 def test_broken_input_fails(arguments):
     result = run(*arguments, folder=CASES)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_nf_without_a_mixer_device_fails():
+    with pytest.raises(measure.MeasureError, match="no device of xmixer"):
+        measure.nf_dsb_db(CASES / "noise_no_mixer.txt", "rrf", "xmixer", math.pi ** 2 / 8)
 
 
 def test_window_outside_the_waveform_fails(tmp_path):
