@@ -44,17 +44,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CR W=15.5 L=15.5 MF=1 model=
 C {lab_pin.sym} 400 220 0 1 {name=l21 lab=rep_d}
 C {lab_pin.sym} 400 280 0 1 {name=l22 lab=vss}
 T {loop compensation} 440 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MI L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MI L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l23 lab=ref_p}
 C {lab_pin.sym} 580 0 0 0 {name=l24 lab=rep_d}
 C {lab_pin.sym} 620 30 0 1 {name=l25 lab=en_s}
 C {lab_pin.sym} 620 0 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MS L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 220 0 1 {name=l27 lab=en_s}
 C {lab_pin.sym} 580 250 0 0 {name=l28 lab=ib}
 C {lab_pin.sym} 620 280 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l30 lab=vss}
-T {off while ib is low} 640 190 0 0 0.2 0.2 {}
+T {off while ib is low, wide so the loop keeps its headroom at ss_cold} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=ref_p}
 C {lab_pin.sym} 780 -300 0 0 {name=l32 lab=ref_p}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1420 -570 0 1 {name=l50 lab=rf_b}
 C {lab_pin.sym} 1380 -600 0 0 {name=l51 lab=ref_p}
 C {lab_pin.sym} 1420 -630 0 1 {name=l52 lab=vdda}
 C {lab_pin.sym} 1420 -600 0 1 {name=l53 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=MG L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=MG L=0.25 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 1 {name=l54 lab=rf_b}
 C {lab_pin.sym} 1380 -300 0 0 {name=l55 lab=rf_b}
 C {lab_pin.sym} 1420 -270 0 1 {name=l56 lab=rep_s}
@@ -111,13 +111,13 @@ C {sky130_fd_pr/res_high_po.sym} 1600 100 0 0 {name=RBN W=0.69 L=6.0 model=res_h
 C {lab_pin.sym} 1600 70 0 1 {name=l68 lab=rf_b}
 C {lab_pin.sym} 1600 130 0 1 {name=l69 lab=gn}
 C {lab_pin.sym} 1580 100 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M1 L=0.25 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l71 lab=cs_p}
 C {lab_pin.sym} 1780 0 0 0 {name=l72 lab=gp}
 C {lab_pin.sym} 1820 30 0 1 {name=l73 lab=sp}
 C {lab_pin.sym} 1820 0 0 1 {name=l74 lab=vss}
 T {gm/Id about 10 at 0.5 mA} 1840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M2 L=0.25 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l75 lab=cs_n}
 C {lab_pin.sym} 1980 0 0 0 {name=l76 lab=gn}
 C {lab_pin.sym} 2020 30 0 1 {name=l77 lab=sn}
@@ -137,23 +137,23 @@ C {lab_pin.sym} 1880 400 0 0 {name=l86 lab=tail_g}
 C {lab_pin.sym} 1920 430 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 1920 400 0 1 {name=l88 lab=vss}
 T {1 mA, 20 x MN0} 1940 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Q1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -300 0 0 {name=Q1 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l89 lab=ifn}
 C {lab_pin.sym} 1780 -300 0 0 {name=l90 lab=lop}
 C {lab_pin.sym} 1820 -270 0 1 {name=l91 lab=cs_p}
 C {lab_pin.sym} 1820 -300 0 1 {name=l92 lab=vss}
 T {W 40 keeps the common source up} 1840 -360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=Q2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -300 0 0 {name=Q2 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l93 lab=ifp}
 C {lab_pin.sym} 1980 -300 0 0 {name=l94 lab=lon}
 C {lab_pin.sym} 2020 -270 0 1 {name=l95 lab=cs_p}
 C {lab_pin.sym} 2020 -300 0 1 {name=l96 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=Q3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -300 0 0 {name=Q3 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 -330 0 1 {name=l97 lab=ifn}
 C {lab_pin.sym} 2180 -300 0 0 {name=l98 lab=lon}
 C {lab_pin.sym} 2220 -270 0 1 {name=l99 lab=cs_n}
 C {lab_pin.sym} 2220 -300 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=Q4 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -300 0 0 {name=Q4 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l101 lab=ifp}
 C {lab_pin.sym} 2380 -300 0 0 {name=l102 lab=lop}
 C {lab_pin.sym} 2420 -270 0 1 {name=l103 lab=cs_n}

@@ -1,0 +1,594 @@
+source layout/common.tcl
+load kotrx_mixer
+
+# DEVICE SIZES
+# Per generator instance. The netlist W is w times nf, summed over the instances of a device.
+set size(quad)   {w 7.5 l 0.15 nf 4}      ;# half of Q1..Q4, quad dummies
+set size(pair)   {w 8 l 0.25 nf 2}      ;# half of M1, M2, pair dummies
+set size(tail)   {w 10 l 0.5 nf 8}      ;# MT
+set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
+set size(rl)     {w 1.41 l 4.3 nx 4}    ;# dummy, RL1, RL2, dummy
+set size(cif)    {w 26 l 26}            ;# CIF1, CIF2
+set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN, CR
+set size(rbias)  {w 0.69 l 6}           ;# RBP, RBN
+set size(rb)     {w 0.35 l 27}
+set size(rg)     {w 0.35 l 9}
+set size(mb)     {w 2 l 1 nf 1}         ;# MB0, MB1
+set size(mr)     {w 2 l 0.15 nf 1}
+set size(mi)     {w 8 l 0.5 nf 1}
+set size(ms)     {w 8 l 0.15 nf 1}
+set size(mn0)    {w 4 l 0.5 nf 1}
+set size(mg)     {w 1.6 l 0.25 nf 1}
+set size(mpl)    {w 4 l 1 nf 1}         ;# MP0, MP1
+set size(mpw)    {w 16 l 0.5 nf 1}      ;# MP2, MPR, MP4, each half of MP3
+set size(mpi)    {w 1 l 0.15 nf 1}
+set size(mni)    {w 0.5 l 0.15 nf 1}
+set size(clamp)  {w 5 l 0.15 nf 4}      ;# MNC, MPC
+
+# CELL FRAME
+# The height follows the core column, and the capacitors and RF and IF pins sit
+# symmetric about its centre line. The bias block keeps fixed coordinates.
+set width 82
+set xm 35.905                           ;# core column centre
+set vss_y 3.5                           ;# via row on the vss strap
+
+# QUAD CONNECTIONS
+# Both halves of a unit take their nets from its line here.
+# unit  gate  drain  source
+set quad {
+    Q1  lop   ifn    cs_p
+    Q2  lon   ifp    cs_p
+    Q3  lon   ifn    cs_n
+    Q4  lop   ifp    cs_n
+}
+
+# SHAPES
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+proc r {layer x1 y1 x2 y2} {
+    rect $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+}
+
+proc via1 {x y} {
+    r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    r metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    r metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    r metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    r metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# li to metal1 on a guard ring side
+proc mcon {x y} {
+    r metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+# Wires of a given width between two points on one axis
+proc hwire {layer x1 x2 y {half 0.2}} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    r $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {half 0.15}} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    r $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+# DEVICE GEOMETRY
+# The generator centres every transistor in its guard ring. Gate pads sit 0.775 um
+# inside the top and bottom of the bounding box, guard ring centres 0.265 um inside.
+proc pitch {size} {
+    set nf [dict get $size nf]
+    set l [dict get $size l]
+    expr {($nf > 1 && $l < 0.19 ? 0.19 : $l) + 0.29}
+}
+
+proc mos_width {size} { expr {[dict get $size nf] * [pitch $size] + 1.67} }
+proc res_width {size} { expr {([dict get $size w] + 0.48) * ([dict get $size nx] - 1) + [dict get $size w] + 1.66} }
+
+proc mos {type inst x y size} {
+    global geo
+    device sky130_fd_pr__${type}_01v8 $inst $x $y {*}$size
+    lassign [bounds $inst] x1 y1 x2 y2
+    set nf [dict get $size nf]
+    set l [dict get $size l]
+    set pitch [pitch $size]
+    set geo($inst) [dict create x1 [on_grid $x1] y1 [on_grid $y1] x2 [on_grid $x2] y2 [on_grid $y2] \
+        w [dict get $size w] l $l nf $nf pitch $pitch]
+}
+
+proc part {generator inst x y size} {
+    global geo
+    device sky130_fd_pr__$generator $inst $x $y {*}$size
+    lassign [bounds $inst] x1 y1 x2 y2
+    set geo($inst) [dict create x1 [on_grid $x1] y1 [on_grid $y1] x2 [on_grid $x2] y2 [on_grid $y2]]
+}
+
+proc g {inst key} {
+    global geo
+    return [dict get $geo($inst) $key]
+}
+
+proc cx {inst} { expr {([g $inst x1] + [g $inst x2]) / 2.0} }
+proc cy {inst} { expr {([g $inst y1] + [g $inst y2]) / 2.0} }
+proc strip {inst k} { expr {[cx $inst] + ($k - [g $inst nf] / 2.0) * [g $inst pitch]} }
+proc finger {inst j} { expr {[cx $inst] + ($j - ([g $inst nf] - 1) / 2.0) * [g $inst pitch]} }
+proc gate_top {inst} { expr {[g $inst y2] - 0.775} }
+proc gate_bottom {inst} { expr {[g $inst y1] + 0.775} }
+proc ring_top {inst} { expr {[g $inst y2] - 0.265} }
+proc ring_bottom {inst} { expr {[g $inst y1] + 0.265} }
+proc strip_low {inst} { expr {[cy $inst] - [g $inst w] / 2.0} }
+
+# Resistor strip j of an array and its end pads
+proc res_x {inst j pitch count} { expr {[cx $inst] + ($j - ($count - 1) / 2.0) * $pitch} }
+proc pad_low {inst} { expr {[g $inst y1] + 1.9} }
+proc pad_high {inst} { expr {[g $inst y2] - 1.9} }
+
+# Left edge of a MIM top plate
+proc plate_x {inst} { expr {[g $inst x1] + 0.4} }
+
+# TERMINAL HELPERS
+# Gate pad bar on one side, stretched sideways to x
+proc gate_bar {inst side x} {
+    set y [expr {$side eq "top" ? [gate_top $inst] : [gate_bottom $inst]}]
+    set half [expr {max(0.145, [g $inst l] / 2.0 - 0.02)}]
+    set x1 [expr {min([cx $inst] - $half, $x - 0.15)}]
+    set x2 [expr {max([cx $inst] + $half, $x + 0.15)}]
+    r metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# Gate of a single finger device straight up or down to a track
+proc gate_to {inst side y} {
+    set yp [expr {$side eq "top" ? [gate_top $inst] : [gate_bottom $inst]}]
+    set x [cx $inst]
+    r metal1 [expr {$x - 0.13}] [expr {min($yp, $y)}] [expr {$x + 0.13}] [expr {max($yp, $y)}]
+    via1 $x $y
+}
+
+# An unused short gate pad is below the metal1 minimum area, so it is widened
+proc pad_fill {inst side} {
+    set y [expr {$side eq "top" ? [gate_top $inst] : [gate_bottom $inst]}]
+    r metal1 [expr {[cx $inst] - 0.185}] [expr {$y - 0.115}] [expr {[cx $inst] + 0.185}] [expr {$y + 0.115}]
+}
+
+# Strip k over metal2 to a vertical at x, then metal1 to a track at y
+proc jog {inst k x y} {
+    set xs [strip $inst $k]
+    set ym [cy $inst]
+    via1 $xs $ym
+    hwire metal2 $xs $x $ym 0.13
+    via1 $x $ym
+    if {$y ne ""} {
+        vwire metal1 $x $ym $y
+        via1 $x $y
+    }
+}
+
+# Strip k over metal2 to a supply strap
+proc to_rail {inst k y} {
+    set xs [strip $inst $k]
+    via1 $xs [cy $inst]
+    vwire metal2 $xs [cy $inst] $y 0.13
+    via1 $xs $y
+}
+
+# Guard ring to a supply strap on metal1
+proc tie {inst side y {x ""}} {
+    if {$x eq ""} { set x [cx $inst] }
+    set yr [expr {$side eq "top" ? [ring_top $inst] : [ring_bottom $inst]}]
+    mcon $x $yr
+    vwire metal1 $x $yr $y
+}
+
+# Alternating gate pads of a short multi-finger unit joined over its right guard ring,
+# with a via to the gate bus on the top or bottom ring
+proc gate_tie {inst side} {
+    set xr [expr {[g $inst x2] - 0.265}]
+    set yt [gate_top $inst]
+    set yb [gate_bottom $inst]
+    r metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.13}] [expr {$yb + 0.115}]
+    r metal1 [expr {[finger $inst 1] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.13}] [expr {$yt + 0.115}]
+    set yv [expr {$side eq "top" ? [ring_top $inst] : [ring_bottom $inst]}]
+    r metal1 [expr {$xr - 0.13}] [expr {min($yb - 0.115, $yv)}] [expr {$xr + 0.13}] [expr {max($yt + 0.115, $yv)}]
+    via1 $xr $yv
+}
+
+# Shorted dummy unit: strips and gates in one metal1 plate, tied to its outer guard ring
+proc dummy {inst outer} {
+    set nf [g $inst nf]
+    set xa [expr {[strip $inst 0] - 0.115}]
+    set xb [expr {[strip $inst $nf] + 0.115}]
+    r metal1 $xa [expr {[g $inst y1] + 0.66}] $xb [expr {[g $inst y2] - 0.66}]
+    set xr [expr {$outer eq "left" ? [g $inst x1] + 0.265 : [g $inst x2] - 0.265}]
+    mcon $xr [cy $inst]
+    hwire metal1 $xr [expr {$outer eq "left" ? $xa : $xb}] [cy $inst] 0.145
+}
+
+# Metal2 buses over the strips of a row of units placed at y0, evenly spread
+proc row_buses {y0 size nets} {
+    set w [dict get $size w]
+    set buses [dict create]
+    set i 0
+    foreach net $nets {
+        dict set buses $net [on_grid [expr {$y0 + 1.05 + $w / 8.0 + $i * $w / 4.0}]]
+        incr i
+    }
+    return $buses
+}
+
+# One row of matched units. Each unit is {instance gate drain source} or {instance dummy};
+# drains sit on the even strips, sources on the odd ones.
+proc unit_row {units x0 y0 size buses gate_side} {
+    set x $x0
+    set index 0
+    foreach unit $units {
+        lassign $unit inst gate drain source
+        mos nfet $inst $x $y0 $size
+        if {$gate eq "dummy"} {
+            dummy $inst [expr {$index == 0 ? "left" : "right"}]
+        } else {
+            for {set k 0} {$k <= [g $inst nf]} {incr k} {
+                set net [expr {$k % 2 ? $source : $drain}]
+                via1 [strip $inst $k] [dict get $buses $net]
+            }
+            gate_tie $inst [dict get $gate_side $gate]
+        }
+        set x [expr {[g $inst x2] - 0.53}]
+        incr index
+    }
+}
+
+# TAIL SOURCE MT
+# Outer strips on vss, inner strips on tail; the gate takes tail_g from the left.
+mos nfet MT [expr {$xm - [mos_width $size(tail)] / 2}] 6.5 $size(tail)
+set tail_nf [g MT nf]
+set tail_vss [expr {[strip_low MT] + 0.95}]
+set tail_bus [expr {[strip_low MT] + [g MT w] - 2.05}]
+for {set k 0} {$k <= $tail_nf} {incr k} {
+    via1 [strip MT $k] [expr {$k % 2 ? $tail_bus : $tail_vss}]
+    if {$k % 2 == 0} { via1 [strip MT $k] $vss_y }
+}
+r metal2 [expr {[strip MT 0] - 0.2}] 3.0 [expr {[strip MT $tail_nf] + 0.2}] [expr {$tail_vss + 0.3}]
+hwire metal2 [strip MT 1] [strip MT [expr {$tail_nf - 1}]] $tail_bus
+set y [gate_top MT]
+r metal1 [expr {[finger MT 0] - 0.23}] [expr {$y - 0.115}] [expr {[finger MT [expr {$tail_nf - 1}]] + 0.23}] [expr {$y + 0.115}]
+foreach x [list [strip MT 0] [cx MT] [strip MT $tail_nf]] { tie MT bottom $vss_y $x }
+
+# DEGENERATION RS1 RS2
+set x [expr {$xm - [res_width $size(rs)] / 2}]
+part res_high_po_5p73 RS2 $x [expr {[g MT y2] + 1.9}] $size(rs)
+part res_high_po_5p73 RS1 $x [expr {[g RS2 y2] + 1.47}] $size(rs)
+set rs_pitch [expr {[dict get $size(rs) w] + 0.48}]
+foreach inst {RS2 RS1} {
+    foreach y [list [pad_low $inst] [pad_high $inst]] {
+        hwire metal2 [expr {[res_x $inst 0 $rs_pitch 3] - 2.4}] [expr {[res_x $inst 2 $rs_pitch 3] + 2.4}] $y
+        for {set j 0} {$j < 3} {incr j} {
+            foreach dx {-1.8 0 1.8} { via1 [expr {[res_x $inst $j $rs_pitch 3] + $dx}] $y }
+        }
+    }
+}
+r metal2 [expr {$xm - 0.9}] [expr {$tail_bus - 0.2}] [expr {$xm + 0.9}] [pad_low RS2]
+
+# PAIR M1 M2
+# Units A B B A between dummies; gp on the top ring, gn on the bottom ring.
+set pair_y [expr {[g RS1 y2] + 1.47}]
+set pair_bus [row_buses $pair_y $size(pair) {cs_p cs_n sp sn}]
+set pair_width [expr {6 * [mos_width $size(pair)] - 5 * 0.53}]
+unit_row {
+    {MD1 dummy}
+    {M1A gp cs_p sp}
+    {M2A gn cs_n sn}
+    {M2B gn cs_n sn}
+    {M1B gp cs_p sp}
+    {MD2 dummy}
+} [expr {$xm - $pair_width / 2}] $pair_y $size(pair) $pair_bus {gp top gn bottom}
+set pair_x1 [g MD1 x1]
+set pair_x2 [g MD2 x2]
+dict for {net y} $pair_bus { hwire metal2 $pair_x1 $pair_x2 $y }
+
+# QUAD Q1..Q4
+# Two rows A B C D over D C B A share their middle guard ring, which carries lop.
+set row1 {{QD1 dummy}}
+set row2 {{QD3 dummy}}
+foreach {unit gate drain source} $quad {
+    lappend row1 [list ${unit}A $gate $drain $source]
+    set row2 [linsert $row2 1 [list ${unit}B $gate $drain $source]]
+}
+lappend row1 {QD2 dummy}
+lappend row2 {QD4 dummy}
+set quad_width [expr {6 * [mos_width $size(quad)] - 5 * 0.53}]
+set quad_x0 [expr {$xm - $quad_width / 2}]
+set row1_y [expr {[g MD1 y2] + 1.4}]
+set row2_y [expr {$row1_y + [dict get $size(quad) w] + 2.1 - 0.53}]
+set row1_bus [row_buses $row1_y $size(quad) {ifn ifp cs_p cs_n}]
+set row2_bus [row_buses $row2_y $size(quad) {ifn ifp cs_p cs_n}]
+unit_row $row1 $quad_x0 $row1_y $size(quad) $row1_bus {lop top lon bottom}
+unit_row $row2 $quad_x0 $row2_y $size(quad) $row2_bus {lop bottom lon top}
+set quad_x2 [g QD2 x2]
+set ifn_spine 47.5
+set ifp_spine 48.3
+set enb_spine 49.1
+set en_spine 49.9
+foreach buses [list $row1_bus $row2_bus] {
+    dict for {net y} $buses {
+        set x2 [dict get [dict create ifn $ifn_spine ifp $ifp_spine cs_p $quad_x2 cs_n $quad_x2] $net]
+        hwire metal2 $quad_x0 $x2 $y
+        if {$net in {ifn ifp}} { via1 $x2 $y }
+    }
+}
+set lon_x 43.5
+set lop_x 36.0
+hwire metal2 $quad_x0 $lon_x [ring_bottom Q1A]
+hwire metal2 $quad_x0 $lon_x [ring_top Q1B]
+hwire metal2 $quad_x0 $quad_x2 [ring_top Q1A]
+
+# LOADS RL1 RL2
+# Strips: dummy, RL1, RL2, dummy.
+part res_high_po_1p41 RL [expr {$xm - [res_width $size(rl)] / 2}] [expr {[g QD4 y2] + 1.83}] $size(rl)
+set rl_pitch [expr {[dict get $size(rl) w] + 0.48}]
+set height [expr {ceil([g RL y2] + 3.0)}]
+set vdda_y [expr {$height - 1.5}]
+set top_row [expr {$height - 4.0}]     ;# top of the p-channel devices
+foreach j {1 2} {
+    set x [res_x RL $j $rl_pitch 4]
+    r metal1 [expr {$x - 0.6}] [expr {[pad_high RL] - 0.9}] [expr {$x + 0.6}] [expr {$height - 2.8}]
+}
+foreach {j side} {0 left 3 right} {
+    set x [res_x RL $j $rl_pitch 4]
+    r metal1 [expr {$x - 0.6}] [expr {[g RL y1] + 0.9}] [expr {$x + 0.6}] [expr {[g RL y2] - 0.9}]
+    set xr [expr {$side eq "left" ? [g RL x1] + 0.265 : [g RL x2] - 0.265}]
+    mcon $xr [cy RL]
+    hwire metal1 $xr $x [cy RL] 0.145
+}
+foreach {j spine dy} [list 1 $ifp_spine -0.4 2 $ifn_spine 0.5] {
+    set x [res_x RL $j $rl_pitch 4]
+    set y [expr {[pad_low RL] + $dy}]
+    via1 $x $y
+    hwire metal2 $x $spine $y
+    via1 $spine $y
+}
+
+# SUPPLY STRAPS
+pin vss metal1 0 2 $width 5
+pin vdda metal1 0 [expr {$height - 3}] $width $height
+
+# CORE VERTICALS ON METAL3
+# net  x  bus crossings
+foreach {net x ys} [list \
+    tail 33.0 [list [pad_low RS2] [pad_low RS1]] \
+    sn   41.0 [list [pad_high RS2] [dict get $pair_bus sn]] \
+    sp   38.3 [list [pad_high RS1] [dict get $pair_bus sp]] \
+    cs_p 31.31 [list [dict get $pair_bus cs_p] [dict get $row1_bus cs_p] [dict get $row2_bus cs_p]] \
+    cs_n 32.5 [list [dict get $pair_bus cs_n] [dict get $row1_bus cs_n] [dict get $row2_bus cs_n]] \
+    lop  $lop_x [list [ring_top Q1A] [expr {$height - 2.55}]] \
+    lon  $lon_x [list [ring_bottom Q1A] [ring_top Q1B] [expr {$height - 2.55}]]] {
+    vwire metal3 $x [lindex $ys 0] [lindex $ys end] 0.2
+    foreach y $ys { via2 $x $y }
+}
+foreach {name x} [list lop $lop_x lon $lon_x] {
+    r metal2 [expr {$x - 1}] [expr {$height - 2.8}] [expr {$x + 1}] [expr {$height - 2}]
+    pin $name metal2 [expr {$x - 1}] [expr {$height - 2}] [expr {$x + 1}] $height
+}
+
+# BIAS RESISTORS
+part res_high_po_0p35 RB 3.8 6.5 $size(rb)
+part res_high_po_0p35 RG 6.41 6.5 $size(rg)
+part res_high_po_0p69 RBN 3.9 40.0 $size(rbias)
+part res_high_po_0p69 RBP 3.9 [g RBN y2] $size(rbias)
+
+# Horizontal metal2 tracks of the bias loop
+set track [dict create ib 17.0 pbias 18.0 rep_s 19.0 tail_g [gate_top MT] rep_d 20.6 \
+    rep_g [pad_high RB] gn [ring_bottom M1A] ref_p 43.0 gp [ring_top M1A] rf_b [g RBN y2]]
+proc t {net} { global track; dict get $track $net }
+
+foreach inst {RB RG} {
+    r metal1 [expr {[cx $inst] - 0.125}] $vss_y [expr {[cx $inst] + 0.125}] [pad_low $inst]
+    mcon [cx $inst] [ring_bottom $inst]
+}
+via1 [cx RB] [t rep_g]
+r metal1 [expr {[cx RG] - 0.125}] [expr {[t rep_s] - 0.16}] [expr {[cx RG] + 0.125}] [pad_high RG]
+via1 [cx RG] [t rep_s]
+
+set x [cx RBN]
+r metal1 [expr {$x - 0.13}] [expr {[t gn] - 0.16}] [expr {$x + 0.13}] [pad_low RBN]
+via1 $x [t gn]
+r metal1 [expr {$x - 0.2}] [pad_high RBN] [expr {$x + 0.2}] [pad_low RBP]
+via1 $x [t rf_b]
+r metal1 3.3 [expr {[pad_high RBP] - 0.2}] $x [expr {[pad_high RBP] + 0.2}]
+vwire metal1 3.45 [t gp] [pad_high RBP]
+via1 3.45 [t gp]
+
+# BIAS NFETS
+# Drains leave over metal2 to a metal1 riser right of the device.
+mos nfet MB0 9.02 6.5 $size(mb)
+mos nfet MB1 12.58 6.5 $size(mb)
+mos nfet MS 16.14 6.5 $size(ms)
+mos nfet MI 18.85 6.5 $size(mi)
+mos nfet MR 21.91 6.5 $size(mr)
+mos nfet MG 25.22 6.5 $size(mg)
+mos nfet MN0 27.93 6.5 $size(mn0)
+foreach inst {MB0 MB1 MS MI MR MG MN0} { tie $inst bottom $vss_y }
+foreach inst {MS MR MG} { pad_fill $inst bottom }
+foreach inst {MB0 MB1 MS MR MN0} { to_rail $inst 0 $vss_y }
+
+set x [expr {[g MB0 x2] + 0.3}]
+jog MB0 1 $x [t ib]
+gate_bar MB0 top $x
+gate_to MB1 top [t ib]
+jog MB1 1 [expr {[g MB1 x2] + 0.3}] [t pbias]
+gate_to MS top [t ib]
+jog MS 1 [expr {[g MS x2] + 0.3}] ""
+jog MI 0 [expr {[g MS x2] + 0.3}] ""
+jog MI 1 [expr {[g MI x2] + 0.3}] [t ref_p]
+gate_to MI top [t rep_d]
+jog MR 1 [expr {[g MR x2] + 0.3}] [t rep_d]
+gate_to MR top [t rep_g]
+set x [expr {[g MG x1] - 0.3}]
+jog MG 0 $x [t rf_b]
+gate_bar MG top $x
+jog MG 1 [expr {[g MG x2] + 0.3}] [t rep_s]
+set x [expr {[g MN0 x2] + 0.3}]
+jog MN0 1 $x [t tail_g]
+gate_bar MN0 top $x
+via1 [finger MT 0] [t tail_g]
+
+# ib pin
+set x [strip MB0 1]
+r metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
+vwire metal2 $x 1 [cy MB0] 0.13
+pin ib metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
+
+# BIAS PFETS
+# Abutted in one n-well; every drain leaves over the right guard ring.
+set x 3.8
+foreach {inst key} {MP0 mpl MP1 mpl MP2 mpw MPR mpw MP3A mpw MP3B mpw MP4 mpw} {
+    set height_p [expr {[dict get $size($key) w] + 2.19}]
+    mos pfet $inst $x [expr {$top_row - $height_p}] $size($key)
+    tie $inst top $vdda_y
+    to_rail $inst 0 $vdda_y
+    set x [g $inst x2]
+}
+foreach {inst drain gate} {MP0 pbias pbias MP1 rep_d pbias MP2 ref_p ref_p MPR rep_g ref_p \
+        MP3A tail_g ref_p MP3B tail_g ref_p MP4 rf_b ref_p} {
+    set x [g $inst x2]
+    jog $inst 1 $x [t $drain]
+    if {$drain eq $gate} {
+        gate_bar $inst bottom $x
+    } else {
+        gate_to $inst bottom [t $gate]
+    }
+}
+
+# BIAS TRACKS
+foreach {net x1 x2} [list \
+    ib 12.28 17.195 \
+    pbias [g MP0 x2] [expr {[g MB1 x2] + 0.3}] \
+    rep_s [cx RG] [expr {[g MG x2] + 0.3}] \
+    tail_g [g MP3A x2] [finger MT 0] \
+    rep_d 2.45 [expr {[g MR x2] + 0.3}] \
+    rep_g [cx RB] [cx MR] \
+    ref_p [g MP2 x2] [expr {[g MI x2] + 0.3}] \
+    rf_b [cx RBN] [expr {[g MG x1] - 0.3}] \
+    gn [cx RBN] [expr {[g M2B x2] - 0.265}] \
+    gp 3.45 [expr {[g M1B x2] - 0.265}]] {
+    hwire metal2 $x1 $x2 [t $net]
+}
+
+# INPUT AND REPLICA CAPACITORS
+part cap_mim_m3_1 CR 4.5 3.4 $size(cc)
+set yc [expr {$height / 2.0}]
+part cap_mim_m3_1 CCN 4.5 [expr {$yc - 18.4}] $size(cc)
+part cap_mim_m3_1 CCP 4.5 [expr {$yc + 2.5}] $size(cc)
+
+# Top plates reached from the left over a via stack on its own metal3 island
+proc top_stack {inst y2 y3} {
+    r metal3 2.2 [expr {min($y2, $y3) - 0.3}] 3.0 [expr {max($y2, $y3) + 0.3}]
+    via2 2.6 $y2
+    via3 2.6 $y3
+    r metal4 2.2 [expr {$y3 - 0.3}] [expr {[plate_x $inst] + 0.6}] [expr {$y3 + 0.3}]
+}
+top_stack CR [t rep_d] 18.4
+foreach {inst name y} [list CCP rfp [expr {$yc + 8}] CCN rfn [expr {$yc - 8}]] {
+    pin $name metal2 0 [expr {$y - 1}] 2 [expr {$y + 1}]
+    r metal2 0 [expr {$y - 0.4}] 2.85 [expr {$y + 0.4}]
+    top_stack $inst $y [expr {$y + 0.9}]
+}
+
+# Bottom plates: CR to vss, CCP to gp, CCN to gn
+r metal3 19.0 2.3 21.0 3.6
+via2 19.5 2.9
+r metal2 19.3 2.7 20.7 3.7
+via1 20.4 $vss_y
+r metal3 21.7 [expr {[t gp] - 0.45}] 22.9 [expr {[t gp] + 0.45}]
+via2 22.6 [t gp]
+set y [g CCN y2]
+r metal3 21.5 [expr {$y - 1.5}] 23.1 $y
+r metal3 22.3 [expr {$y - 1.5}] 23.1 [expr {max($y, [t gn] + 0.335)}]
+via2 22.7 [t gn]
+
+# IF SPINES
+foreach x [list $ifn_spine $ifp_spine $enb_spine $en_spine] {
+    vwire metal1 $x 6.5 [expr {$height - 4.5}]
+}
+
+# CLAMP
+mos nfet MNC 51.0 6.5 $size(clamp)
+mos nfet MNI 55.5 6.5 $size(mni)
+mos pfet MPC 51.0 [expr {$top_row - [dict get $size(clamp) w] - 2.19}] $size(clamp)
+mos pfet MPI 56.0 [expr {$top_row - [dict get $size(mpi) w] - 2.19}] $size(mpi)
+foreach {inst dy} {MNC 0.95 MPC 0.6} {
+    set ifp_y [expr {[strip_low $inst] + $dy}]
+    set ifn_y [expr {$ifp_y + 2.0}]
+    for {set k 0} {$k <= 4} {incr k} {
+        via1 [strip $inst $k] [expr {$k % 2 ? $ifn_y : $ifp_y}]
+    }
+    hwire metal2 $ifp_spine [strip $inst 4] $ifp_y
+    via1 $ifp_spine $ifp_y
+    hwire metal2 $ifn_spine [strip $inst 3] $ifn_y
+    via1 $ifn_spine $ifn_y
+}
+gate_tie MNC top
+hwire metal2 $enb_spine [expr {[g MNC x2] - 0.265}] [ring_top MNC]
+via1 $enb_spine [ring_top MNC]
+gate_tie MPC bottom
+hwire metal2 $en_spine [expr {[g MPC x2] - 0.265}] [ring_bottom MPC]
+via1 $en_spine [ring_bottom MPC]
+tie MNC bottom $vss_y
+tie MNI bottom $vss_y
+tie MPC top $vdda_y
+tie MPI top $vdda_y
+
+pad_fill MNI bottom
+pad_fill MPI top
+jog MNI 0 $enb_spine ""
+to_rail MNI 1 $vss_y
+gate_to MNI top 14.5
+hwire metal2 $en_spine [cx MNI] 14.5
+via1 $en_spine 14.5
+jog MPI 0 $enb_spine ""
+to_rail MPI 1 $vdda_y
+set y [expr {[g MPC y1] - 1.3}]
+gate_to MPI bottom $y
+hwire metal2 $en_spine [cx MPI] $y
+via1 $en_spine $y
+
+r metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
+vwire metal2 $en_spine 1 6.5 0.13
+via1 $en_spine 6.5
+pin if_en metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
+
+# IF CAPACITORS AND PINS
+part cap_mim_m3_1 CIF1 52.0 [expr {$yc + 1}] $size(cif)
+part cap_mim_m3_1 CIF2 52.0 [expr {$yc - 27.4}] $size(cif)
+foreach {inst spine y} [list CIF1 $ifp_spine [expr {$yc + 15.5}] CIF2 $ifn_spine [expr {$yc - 14}]] {
+    via1 $spine $y
+    hwire metal2 $spine 50.5 $y 0.14
+    r metal3 50.2 [expr {$y - 0.3}] 50.8 [expr {$y + 1.2}]
+    via2 50.5 $y
+    via3 50.5 [expr {$y + 0.9}]
+    r metal4 50.2 [expr {$y + 0.6}] 52.9 [expr {$y + 1.2}]
+}
+r metal3 64.0 2.5 66.0 [expr {[g CIF2 y1] + 0.2}]
+r metal3 64.0 [expr {[g CIF2 y2] - 0.2}] 66.0 [expr {[g CIF1 y1] + 0.2}]
+via2 64.5 3.0
+r metal2 64.3 2.7 66.2 3.8
+via1 65.8 $vss_y
+foreach {name spine y} [list ifp $ifp_spine [expr {$yc + 10}] ifn $ifn_spine [expr {$yc - 10}]] {
+    via1 $spine $y
+    hwire metal2 $spine [expr {$width - 1}] $y
+    pin $name metal2 [expr {$width - 2}] [expr {$y - 1}] $width [expr {$y + 1}]
+}
+
+finish kotrx_mixer
