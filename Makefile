@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth layout chain bench crossings test signoff check clean
+.PHONY: all netlist synth layout chain bench crossings psrr-seeds test signoff check clean
 
 all: netlist synth layout
 
@@ -75,3 +75,10 @@ build/layout/kotrx_core.mag: $(DRAWN:%=build/layout/%.mag)
 # Corners outside the lock, run by hand and recorded in doc/crossings.rst.
 crossings: all
 	signoff run benches/crossings.toml
+
+# SUPPLY REJECTION OVER 100 SEEDS
+# Tails of the mismatch spread at typical and at the worst corner of the eight-sample
+# row, recorded in doc/supply_rejection.rst.
+psrr-seeds: all
+	signoff sim $(CONFIG) psrr --corner tt --samples 100
+	signoff sim $(CONFIG) psrr --corner ss_cold --samples 100

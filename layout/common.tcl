@@ -32,10 +32,12 @@ proc bounds {instance} {
 }
 
 # WRITING
-proc finish {cell} {
+# A leaf writes the device cells that it generated too. A cell made of drawn
+# cells writes only itself, so the cells it placed stay as their scripts drew them.
+proc finish {cell {children all}} {
     select top cell
     cd build/layout
-    writeall force
+    if {$children eq "all"} { writeall force }
     save $cell
     quit -noprompt
 }

@@ -10,8 +10,8 @@ set size(R1) {w 0.69 l 20.62}
 set size(R2) {w 0.69 l 9.74}
 set size(R3) {w 2.85 l 0.6}
 set size(R4) {w 5.73 l 1.2 nx 5}   ;# two rows give the ten strips
-set size(C1) {w 18.52 l 18.52}
-set size(C2) {w 11.7 l 11.7}
+set size(C1) {w 17.2 l 17.2}
+set size(C2) {w 8.8 l 8.8}
 set size(C3) {w 22.22 l 22.22}
 
 # OUTLINE
@@ -42,7 +42,9 @@ proc tie {x1 x2 ring} {
 # PLACEMENT
 device sky130_fd_pr__nfet_01v8 M1 25.365 7.55 {*}$size(M1)
 device sky130_fd_pr__nfet_01v8 M2 25.365 11.29 {*}$size(M2)
-device sky130_fd_pr__cap_mim_m3_1 C1 2.5 8.0 {*}$size(C1)
+# C1 keeps its top edge under the gate band whatever its size.
+set c1_shift [expr {18.52 - [dict get $size(C1) w]}]
+device sky130_fd_pr__cap_mim_m3_1 C1 2.5 [expr {8.0 + $c1_shift}] {*}$size(C1)
 device sky130_fd_pr__res_high_po_0p69 R1 56.2 5.5 {*}$size(R1)
 device sky130_fd_pr__nfet_01v8 M4 59.0 5.5 {*}$size(M4)
 device sky130_fd_pr__nfet_01v8 M3 61.3 5.5 {*}$size(M3)
@@ -101,7 +103,7 @@ foreach x {26.5 40.1 53.5} {
 # source band and the C1 bottom plate
 pin source metal2 0 5.5 2 7.5
 wire metal2 0 5.5 26.0 7.5
-wire metal3 2.5 5.5 22.5 8.2
+wire metal3 2.5 5.5 22.5 [expr {8.2 + $c1_shift}]
 wire via2 3.0 5.7 22.0 7.3
 
 # gate band, C1 top plate and the drop to M1
@@ -215,8 +217,9 @@ wire via1 81.0 16.45 91.0 17.15
 wire metal2 80.9 16.4 91.1 18.1
 wire via2 81.0 17.4 91.0 18.0
 wire metal3 80.9 16.4 91.1 18.75
-wire via3 81.2 16.5 90.8 17.25
-wire metal4 81.0 16.4 91.0 20.5
+set c2_right [expr {80.0 + [dict get $size(C2) w] - 0.7}]
+wire via3 81.2 16.5 [expr {$c2_right - 0.2}] 17.25
+wire metal4 81.0 16.4 $c2_right 20.5
 
 # C2 bottom plate to C3
 wire metal3 78.0 21.0 80.2 24.0

@@ -21,11 +21,11 @@ C {lab_pin.sym} 0 -630 0 1 {name=l9 lab=cascode}
 C {lab_pin.sym} 0 -570 0 1 {name=l10 lab=cgate}
 C {lab_pin.sym} -20 -600 0 0 {name=l11 lab=vss}
 T {damps the cascode gate above 5 GHz} 40 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 W=18.52 L=18.52 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -30 0 1 {name=l12 lab=gate}
 C {lab_pin.sym} 300 30 0 1 {name=l13 lab=source}
 T {Cex, sets the effective wT with Ls} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C2 W=11.7 L=11.7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C2 W=8.8 L=8.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 1 {name=l14 lab=tank}
 C {lab_pin.sym} 300 -270 0 1 {name=l15 lab=vss}
 T {resonates Ld with the balun input} 340 -260 0 0 0.2 0.2 {}
