@@ -9,13 +9,14 @@ set size(tail)   {w 10 l 0.5 nf 8}      ;# MT
 set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
 set size(rl)     {w 1.41 l 4.3 nx 4}    ;# dummy, RL1, RL2, dummy
 set size(cif)    {w 26 l 26}            ;# CIF1, CIF2
-set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN, CR
+set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN
+set size(cr)     {w 26 l 15.5}          ;# CR, widened over the bias row for the loop's phase margin
 set size(rbias)  {w 0.69 l 6}           ;# RBP, RBN
 set size(rb)     {w 0.35 l 27}
 set size(rg)     {w 0.35 l 9}
 set size(mb)     {w 2 l 1 nf 1}         ;# MB0, MB1
 set size(mr)     {w 2 l 0.15 nf 1}
-set size(mi)     {w 8 l 0.5 nf 1}
+set size(mi)     {w 4 l 0.5 nf 1}
 set size(ms)     {w 8 l 0.15 nf 1}
 set size(mn0)    {w 4 l 0.5 nf 1}
 set size(mg)     {w 1.6 l 0.25 nf 1}
@@ -431,6 +432,7 @@ jog MB1 1 [expr {[g MB1 x2] + 0.3}] [t pbias]
 gate_to MS top [t ib]
 jog MS 1 [expr {[g MS x2] + 0.3}] ""
 jog MI 0 [expr {[g MS x2] + 0.3}] ""
+vwire metal1 [expr {[g MS x2] + 0.3}] [cy MI] [cy MS]
 jog MI 1 [expr {[g MI x2] + 0.3}] [t ref_p]
 gate_to MI top [t rep_d]
 jog MR 1 [expr {[g MR x2] + 0.3}] [t rep_d]
@@ -487,7 +489,7 @@ foreach {net x1 x2} [list \
 }
 
 # INPUT AND REPLICA CAPACITORS
-part cap_mim_m3_1 CR 4.5 3.4 $size(cc)
+part cap_mim_m3_1 CR 4.5 3.4 $size(cr)
 set yc [expr {$height / 2.0}]
 part cap_mim_m3_1 CCN 4.5 [expr {$yc - 18.4}] $size(cc)
 part cap_mim_m3_1 CCP 4.5 [expr {$yc + 2.5}] $size(cc)

@@ -40,11 +40,11 @@ C {lab_pin.sym} 380 0 0 0 {name=l18 lab=rep_g}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=vss}
 T {VGS reference at 20 uA} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CR W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CR W=26 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 1 {name=l21 lab=rep_d}
 C {lab_pin.sym} 400 280 0 1 {name=l22 lab=vss}
 T {loop compensation} 440 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MI L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MI L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l23 lab=ref_p}
 C {lab_pin.sym} 580 0 0 0 {name=l24 lab=rep_d}
 C {lab_pin.sym} 620 30 0 1 {name=l25 lab=en_s}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 620 220 0 1 {name=l27 lab=en_s}
 C {lab_pin.sym} 580 250 0 0 {name=l28 lab=ib}
 C {lab_pin.sym} 620 280 0 1 {name=l29 lab=vss}
 C {lab_pin.sym} 620 250 0 1 {name=l30 lab=vss}
-T {off while ib is low, wide so the loop keeps its headroom at ss_cold} 640 190 0 0 0.2 0.2 {}
+T {off while ib is low, wide so that its drop leaves the loop headroom at ss_cold} 640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=ref_p}
 C {lab_pin.sym} 780 -300 0 0 {name=l32 lab=ref_p}
