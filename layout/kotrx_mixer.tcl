@@ -10,7 +10,7 @@ set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
 set size(rl)     {w 1.41 l 4.3 nx 4}    ;# dummy, RL1, RL2, dummy
 set size(cif)    {w 26 l 26}            ;# CIF1, CIF2
 set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN
-set size(cr)     {w 26 l 15.5}          ;# CR, widened over the bias row for the loop's phase margin
+set size(cr)     {w 26 l 19}            ;# CR, widened over the bias row for the loop's phase margin
 set size(rbias)  {w 0.69 l 6}           ;# RBP, RBN
 set size(rb)     {w 0.35 l 27}
 set size(rg)     {w 0.35 l 9}

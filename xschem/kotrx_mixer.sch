@@ -40,7 +40,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l18 lab=rep_g}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=vss}
 T {VGS reference at 20 uA} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CR W=26 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CR W=26 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 1 {name=l21 lab=rep_d}
 C {lab_pin.sym} 400 280 0 1 {name=l22 lab=vss}
 T {loop compensation} 440 190 0 0 0.2 0.2 {}
