@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth layout chain bench crossings psrr-seeds test signoff check clean
+.PHONY: all netlist synth layout layout-png chain bench crossings psrr-seeds test signoff check clean
 
 all: netlist synth layout
 
@@ -82,3 +82,10 @@ crossings: all
 psrr-seeds: all
 	signoff sim $(CONFIG) psrr --corner tt --samples 100
 	signoff sim $(CONFIG) psrr --corner ss_cold --samples 100
+
+# LAYOUT PICTURE
+# doc/kotrx_core_layout.png is committed; this target writes it again from the drawn core.
+layout-png: layout
+	signoff extract signoff/kotrx_core.toml kotrx_core
+	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/kotrx_core.gds \
+	  -rd png=doc/kotrx_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp

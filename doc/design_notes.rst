@@ -89,3 +89,91 @@ Top level and benches
   where the sign-off reads 6.6 kohm. blockrun now takes the same parameter files,
   and the block figures quoted for slow and fast corners in the reports of that
   first cut are on nominal passives.
+
+Margins before drawing
+----------------------
+
+- **Widths the kit does not draw.** Converting the leaves to 0.69 to 5.73 um
+  strips, the head term of the kit's res_high_po model (346 ohm um over the
+  width) dominates wide, short resistors, so each strip length is solved for
+  the same total resistance rather than scaled. A first conversion of the
+  balun's degeneration to two 2.85 um strips cut its area from 240 to 8 um2
+  and moved the worst of the eight supply-rejection samples at ss_cold from
+  -41.7 to -38.6 dB. Strips that set matching keep the area of the device they
+  replace (four 5.73 x 9.51 um strips for each 24 x 10 um resistor).
+- **Supply ripple through the mixer input.** On the nominal sample at ss_cold
+  the balun's two halves leave 0.039 of the vdda ripple differential at their
+  outputs (-27 dB), because the CS half presents a lower output resistance to
+  its load than the CG half. The mixer's 3.9 ns input coupling passed that to
+  the transconductor at -31 dB, for -44.7 dB at the IF. The bias resistors
+  RBP and RBN went from 8.2 to 3.4 kohm (1.6 ns).
+- **Supply ripple on the quad's common source.** The LO levels follow vdda, so
+  the quad's common source, which is the transconductor's drain, carries the
+  full ripple. At 20/0.15 um the pair's output conductance and its sensitivity
+  to length turned that into differential current with mismatch. The pair is
+  32/0.25 um (26 times less sensitive to length, 2.7 times to width) and its
+  degeneration 76 ohm.
+- **The VGS/R loop out of headroom at ss_cold.** In the worst of 100 seeds the
+  series switch MS dropped 0.35 V, the loop amplifier's input rep_d rose to
+  1.46 V and MP1 left saturation. The loop lost its gain at 1 MHz, and the
+  mixer's tail and Gm bias carried the ripple as common-mode current (rf_b at
+  -6.8 dB of vdda against -19 dB nominally), which the pair's mismatch made
+  differential: -35.9 dB. MS is 8 um wide in the mixer and the LO buffer.
+- **A bias loop that rang.** Widening the loop amplifier MI to 8 um as well
+  took the loop's phase margin: the schematic rang at 300 MHz and the extracted
+  mixer oscillated at 185 MHz, 0.25 V peak to peak on rep_g. Block benches with
+  gear integration damped it away, and only the trapezoidal wake bench showed
+  it, as a 10.7 % mixer current error at ready. MI is back at 4 um and the
+  mixer's CR is 26 x 15.5 um. A loop that is only shown stable under gear
+  integration is not taken as stable.
+- **Noise at ss_hot.** The heavier mixer degeneration and the lower RBP raised
+  the estimate to 9.1 dB at ss_hot. The LNA load went from 6 to 8 nH, which
+  raises its parallel resistance at Q = 5 by a third, with the tank MIM cut to
+  resonate. mu at ff_hot fell from 1.21 to 1.10 on the schematic, and a tank
+  damping resistor of 14 ohm (from 11) brought it back to 1.11.
+- **The quad's common source at ss_cold.** The LO buffer's VGS/R tail gives
+  its largest swing, 0.48 V peak differential, where the quad's VGS is highest,
+  so the LO crossing sat at 1.35 V and the common source at 0.464 V. The LO
+  loads are shorter (about 245 ohm), the shared sense load is sixteen strips
+  (6.3 ohm), and the quad is 60 um per device. The swing is 0.37 V at ff_hot,
+  below the 0.4 V of the plan, and the chain gain at ff_hot is given in the
+  README.
+
+Sleep current
+-------------
+
+- **The vdda current tail after sleep.** After bias_en falls the vdda current
+  falls as 1/t: 4.7, 1.7, 0.81, 0.39 and 0.23 uA in the LO buffer at 0.2, 0.5,
+  1, 2 and 3.6 us at ff_hot, a constant product of about 0.85 uA us. When ib
+  is pulled to ground, nothing pulls the gates of the PMOS mirrors inside the
+  LO buffer and the mixer (ref_p) to vdda. Each gate then charges up through its
+  own diode-connected device in weak inversion, whose current falls as
+  C n Vt / t, and the 30:1 tail mirror of the LO buffer and the 20:1 one of the
+  mixer multiply it. It carries about 2.5 pC in all and the settled sleep current
+  meets its row, so it is not mended here. A pull-up on ref_p in sleep would need
+  a power-down input on both blocks, and the mixer is drawn.
+
+Layout and extraction
+---------------------
+
+- **A core script that emptied its leaves.** The core's first script loaded the
+  three leaves by name from the project root, where Magic did not find them,
+  and its writeall then saved empty copies over the drawn leaves. The core now
+  adds build/layout to Magic's path and writes only itself.
+- **Fixed coordinates around resizable devices.** The LNA's gate band met the
+  Cex top plate at a fixed height, and the tank strap assumed the 11.7 um MIM.
+  Shrinking either left Cex floating (S11 at ss_cold read -1.2 dB) or broke the
+  metal4 spacing. The script now keeps Cex's top edge under the gate band and the
+  strap inside C2 for any size. The mixer's bias tracks sat inside the 8 um MS,
+  which shorted ib to vss; they moved up by 3 um.
+- **Extraction detuned the LNA.** The extracted LNA adds 41 fF gate to source,
+  24 fF gate to ground and about 60 fF on its output. S11 at ss_cold went from
+  -12.2 to -10.1 dB and the noise estimate at ss_hot from 7.9 to 10.0 dB. Cex
+  went from 18.52 to 17.2 um and the tank MIM from 11.7 to 8.8 um, found by a
+  sweep on the extracted leaves: S11 -12.1 dB at ss_cold, noise 8.21 dB at
+  ss_hot, mu 1.064 at ff_hot.
+- **Magic's generators.** A script-level proc named snap breaks
+  magic::gencell, which calls Magic's own snap. Multi-finger nfets alternate
+  their gate contacts between the top and bottom rows whatever topc and botc
+  say, so both rows are strapped. A single-finger nfet leaves a gate pad below
+  the metal1 minimum area, which the scripts pad.

@@ -88,3 +88,72 @@ a corner is named.
        0.77 V peak (the constant-gm cell gave 4.1 to 4.7 dB and 0.23 to
        0.27 V). The chain IIP3 is -13.7 dBm at tt and -12.1 dBm at ss_cold.
      - ``iip3`` at tt, ss_cold and ss_hot; ``benches/blocks/mixer_iip3.sp``.
+
+Review of the drawn core
+------------------------
+
+The plan for the drawn core was read against the specification, the kit and the
+project as it stood, before any layout. Each finding below names the run or test
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Devices the kit cannot draw
+     - The leaves used res_high_po 1, 4, 12, 24, 40, 45 and 60 um wide, and
+       four MIMs were 31.43 um a side. The kit draws and characterises
+       res_high_po at 0.35, 0.69, 1.41, 2.85 and 5.73 um only, and its MIM
+       generator stops at 30 um.
+     - high
+     - Every such device re-expressed as strips of a drawable width, repeated
+       as instances, with the length set for the same resistance including
+       the head term of the kit's model, and every large MIM as two. Strips
+       that set matching keep the area of the device they replace.
+     - Every row on the schematic before drawing, then LVS of each drawn
+       leaf in ``signoff/kotrx_core.toml``.
+   * - Inner probes and the noise fold lost in a flat extraction
+     - Drawn as one flat kotrx_core, the quad's common source would become
+       xmixer_cs_p, and chain and ifbw would lose their probes. The noise post
+       would fold nothing and read about 0.2 dB low.
+     - high
+     - Each leaf is drawn as its own cell and listed with its layout key in
+       ``signoff/kotrx.toml``, so instance paths survive and the extracted
+       nets carry the schematic's names. The noise post fails when it finds
+       no mixer device.
+     - Every bench on the extracted leaves in the sign-off run; pytest case
+       ``noise_no_mixer.txt``.
+   * - Stability judged on the schematic while called extracted
+     - ``stability.sp`` includes the LNA netlist itself. With the LNA left out
+       of the cell list the bench would hold no configured cell, and mu at
+       ff_hot (1.21 then) would go unchecked against layout coupling.
+     - high
+     - The LNA stays listed with its layout key, so its extraction replaces
+       the deck's copy.
+     - ``stability`` at every corner on the extracted LNA (1.064 at ff_hot).
+   * - A model compared with itself
+     - With only a flat core, block parameters would be node ratios inside
+       one chain run, and the model could not miss.
+     - high
+     - The drawn leaves stay listed one by one, so the model bench of the
+       next release can simulate each block alone, loaded by its next stage.
+     - Not run yet: the model bench is still to come (pending list).
+   * - A model-moving fault that nothing simulates
+     - A patch to a drawn leaf's schematic moves no figure once the leaf is
+       simulated from its layout.
+     - high
+     - That fault will be planted in a part simulated from its source.
+     - Not run yet: it waits for the model (pending list).
+   * - A layout fault too small to catch
+     - An RF route over grounded metal adds about 27 fF and moves S11 at
+       ss_cold by under 1 dB, so no row would fail.
+     - medium
+     - The planted layout fault swaps one quad cross-connection in the
+       mixer's layout script.
+     - ``quad_cross_swapped`` in ``signoff/kotrx_core.toml``, caught by LVS
+       of kotrx_mixer.

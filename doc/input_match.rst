@@ -50,6 +50,9 @@ analog top and the stability bench.
 Results
 -------
 
+These are the figures of the first cut, on the schematic with estimated wire
+loads, with Cex at 18.52 um and the tank MIM at 16.09 um.
+
 .. list-table::
    :header-rows: 1
 
@@ -63,5 +66,14 @@ Results
      - 1.26
      - ``signoff sim signoff/kotrx.toml stability --corner tt``, schematic
 
-The specification judges S11 on the extracted core. The core is not drawn yet,
-so the figure above is from the schematic with estimated wire loads.
+After extraction
+----------------
+
+The drawn LNA adds 41 fF from gate to source and 24 fF from gate to ground,
+which lowers the effective wT and detunes the input. S11 at ss_cold went from
+-12.2 to -10.1 dB with the first-cut Cex. Cex is now 17.2 um a side, found by a
+sweep on the extracted LNA, and the tank MIM is 8.8 um for an 8 nH Ld. With the
+extracted LNA, balun and mixer, S11 is -17.6 dB at tt and -12.1 dB at ss_cold,
+and mu_min is 1.064 at ff_hot (``signoff run signoff/kotrx.toml`` on commit
+cc87827). The table above still holds for the method, and the device values
+quoted in it are those of the first cut.

@@ -22,39 +22,70 @@ of the Q = 5 gate coil counted as part of the 50 ohm.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, made by the
-sign-off run of CI (`signoff run signoff/kotrx.toml`) on a fresh clone of
-commit 7fc4118 on 2026-12-22. Active power away from tt is not judged there and
-comes from `signoff sim signoff/kotrx.toml chain --corner CORNER` on the same
-day. Nothing is extracted yet and there is no model yet. Rows marked own are the
-project's, the others are the specification's.
+The LNA, balun and mixer are drawn, and every bench simulates them from their
+extracted layouts (Magic, capacitance only). The reference, LO buffer, control
+buffers and sequencer are not drawn and stay schematics, so `signoff` labels
+every row whose bench holds them "on the schematic"; only the stability row,
+whose bench holds the LNA alone, is wholly extracted.
 
-| Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | State |
-|---|---|---|---|---|---|---|---|
-| function_tt | chain.gain_db | >= 18 dB, tt | 26.76 | | | | met |
-| gain | chain.gain_db | >= 18 dB | 26.76 | 25.23 | 24.06 | 26.43 | met on the schematic, extracted core pending |
-| active_power | chain.power_mw | <= 20 mW, tt | 10.76 | 7.82 | 8.92 | 15.66 | met |
-| noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.70 | 8.50 | 8.76 | 5.47 | met |
-| s11 | s11.s11_max_db | <= -9 dB | -18.24 | -12.24 | -12.62 | -17.61 | met on the schematic, extracted core pending |
-| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -13.71 | -12.10 | -12.00 | | met |
-| supply_rejection | psrr.supply_to_if_db, worst of 8 mismatch samples | <= -40 dB | -45.44 | -41.68 | -42.87 | -45.07 | met |
-| wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | met |
-| wake_bias | wake.bias_error_pct | <= 2 % | 0.0023 | 0.0036 | 0.0026 | 0.0031 | met |
-| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00002 | 0.00001 | 0.00002 | 0.0006 | met |
-| sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | 0.23 | 0.18 | 0.28 | 0.33 | met |
-| startup | startup.iref_min_ua | >= 5 uA | 20.26 | 12.38 | 18.75 | 32.08 | met |
-| stability | stability.mu_min | >= 1 | 1.26 | 1.31 | 1.32 | 1.21 | met |
-| model_gain | model.gain_error_db | <= 1 dB | | | | | pending, no model yet |
-| sequencer_bench, _setup, _hold, _route | seq, flow | | | | | | pending, no bench or flow yet |
-| core_area (stretch) | kotrx_core.area_um2 | reported | | | | | pending, core not drawn |
-| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 81.1 | 69.1 | 66.2 | 99.9 | met |
-| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.701 | 0.463 | 0.528 | 0.936 | met |
-| power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.29 | 0.29 | 0.45 | 0.57 | met |
-| sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | met |
+Extracted figures come from the sign-off run (`signoff run signoff/kotrx.toml`)
+on commit cc87827 on 2026-12-23. The schematic column repeats each row at its
+worst extracted corner from `signoff sim signoff/kotrx.toml BENCH --corner CORNER
+--schematic` on the same commit. Active power away from tt is not judged and
+comes from the chain runs of the same sign-off run. There is no model yet. Rows
+marked own are the project's, the others are the specification's.
 
-That CI run took 5 minutes 46 seconds of wall time (25 CPU-minutes) on 8 cores.
-The wake bench, which simulates the sequencer's 74 cells as transistors, sets
-it at about 4.5 minutes. Chain and iip3 take about 30 seconds a corner.
+| Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner | State |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | chain.gain_db | >= 18 dB, tt | 25.44 | | | | 25.81 | met |
+| gain | chain.gain_db | >= 18 dB | 25.44 | 24.51 | 22.86 | 25.44 | 24.16 (ss_hot) | met |
+| active_power | chain.power_mw | <= 20 mW, tt | 10.79 | 7.50 | 8.55 | 16.35 | 10.75 (tt) | met |
+| noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.33 | 7.82 | 8.22 | 5.29 | 7.67 (ss_hot) | met |
+| s11 | s11.s11_max_db | <= -9 dB | -17.56 | -12.11 | -12.63 | -15.79 | -15.44 (ss_cold) | met |
+| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -14.05 | -13.38 | -12.52 | | -13.76 (tt) | met |
+| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -45.94 | -43.58 | -45.54 | -48.00 | -48.37 (ss_cold) | met |
+| wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | | met |
+| wake_bias | wake.bias_error_pct | <= 2 % | 0.0080 | 0.0074 | 0.0047 | 0.0059 | 0.0012 (ff_hot) | met |
+| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00009 | 0.00007 | 0.00012 | 0.0003 | 0.00004 (ff_hot) | met |
+| sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.363 | 0.325 | met |
+| startup | startup.iref_min_ua | >= 5 uA | 20.26 | 12.38 | 18.75 | 32.08 | reference only, not drawn | met |
+| stability | stability.mu_min | >= 1 | 1.074 | 1.086 | 1.090 | 1.064 | 1.071 (ff_hot) | met |
+| model_gain | model.gain_error_db | <= 1 dB | | | | | | pending, no model yet |
+| sequencer_bench, _setup, _hold, _route | seq, flow | | | | | | | pending, no bench or flow yet |
+| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 73.1 | 62.7 | 60.4 | 87.6 | 65.2 (ss_hot) | met |
+| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.781 | 0.532 | 0.616 | 1.018 | 0.528 (ss_cold) | met |
+| power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.33 | 0.30 | 0.50 | 0.73 | 0.55 (ff_hot) | met |
+| sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (ff_hot) | met |
+
+The LNA's Cex and tank MIM are tuned for the extracted parasitics, which is why
+the schematic's S11 is worst at ff_hot (-12.43 dB) while the extracted one is
+worst at ss_cold. The six crossing corners outside the lock are recorded in the
+note Crossings, and the supply rejection over 100 seeds in the note Supply
+rejection over 100 seeds (both in `doc/`). The latter misses our own design
+target of -46 dB at ss_cold, which stays on the pending list.
+
+### The drawn core
+
+`signoff run signoff/kotrx_core.toml` judges kotrx_lna, kotrx_balun, kotrx_mixer
+and kotrx_core: DRC in the kit's KLayout deck and Magic's full rules, LVS by
+netgen, and the row core_s11 on the core alone with its lumped match and bench
+bias currents. On commit cc87827 all four cells pass DRC and LVS, core_s11 is at
+worst -13.55 dB (ss_hot, extracted), and the swapped quad cross-connection
+planted in the mixer's layout script is caught by LVS.
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| kotrx_lna | 97.5 x 43 | 4,193 |
+| kotrx_balun | 82 x 80 | 6,560 |
+| kotrx_mixer | 82 x 86 | 7,052 |
+| kotrx_core | 281.5 x 89 | 25,054 (stretch row core_area) |
+
+![kotrx_core layout](doc/kotrx_core_layout.png)
+
+The picture is written by `make layout-png` (scripts/layout_png.py) from the
+drawn core. Left to right: the LNA with Cex and its input device in a guard
+ring, the balun with its two halves mirrored about the centre line, and the
+mixer with its quad and pair in the middle column and the IF MIMs on the right.
 
 ## Use
 
@@ -62,14 +93,24 @@ Run the chain at the typical corner and print its conversion gain and power:
 
     make chain
 
-Run the tests and the whole sign-off:
+Run the tests and the whole sign-off, both configurations:
 
     make check
 
 The sign-off is the command `signoff`, which the project needs on the machine
-(with ngspice, xschem, Yosys and the sky130A kit under `PDK_ROOT`). Only a last
-line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list in `signoff/pending`, which CI prints first.
+(with ngspice, xschem, Yosys, Magic, netgen, KLayout and the sky130A kit under
+`PDK_ROOT`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list in `signoff/pending`,
+which CI prints first.
+
+Longer runs that CI does not make, with their results recorded in `doc/`:
+
+| Target | What it runs |
+|---|---|
+| `make crossings` | the shortest bench of each block at six corners outside the lock (`benches/crossings.toml`) |
+| `make psrr-seeds` | supply rejection over 100 mismatch seeds at tt and ss_cold |
+| `make layout` | the drawn cells, into `build/layout` |
+| `make layout-png` | the layout picture in `doc/` |
 
 ## Ports
 
@@ -95,6 +136,7 @@ failed is on the pending list in `signoff/pending`, which CI prints first.
 | `rtl/`, `synth/` | the sequencer and its Yosys script; `scripts/cells2spice.py` writes its gate netlist as SPICE |
 | `benches/` | the sign-off benches (plain ngspice decks) and `measure.py`, which turns their output into gain, IIP3 and noise figure |
 | `benches/blocks/` | block benches for design work, run by `scripts/blockrun DECK CORNER` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations (the whole macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
+| `layout/` | one Magic script per drawn cell on the kit's device generators, and `kotrx_core.tcl`, which places and wires them |
 | `tests/` | tests of `measure.py` (inputs in `tests/cases/`) and the planted faults |
-| `doc/` | design review, input match and design notes |
+| `doc/` | design review, design notes, input match, crossings, supply rejection over 100 seeds, and the layout picture |
