@@ -6,6 +6,15 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# The same with every corner snapped to the kit's 5 nm grid, for computed coordinates.
+proc on_grid {value} {
+    return [format %.3f [expr {round($value * 200) / 200.0}]]
+}
+
+proc wire {layer x1 y1 x2 y2} {
+    rect $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.4 0 0 0 c $layer

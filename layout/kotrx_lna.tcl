@@ -19,15 +19,6 @@ set width 97.5
 set height 43
 
 # HELPERS
-# Float noise from expr is snapped to the 5 nm grid before painting.
-proc wire {layer x1 y1 x2 y2} {
-    set corners {}
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend corners [format %.3f [expr {round($value * 200) / 200.0}]]
-    }
-    rect $layer {*}$corners
-}
-
 proc middle {instance} {
     lassign [bounds $instance] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]

@@ -44,47 +44,39 @@ set quad {
 }
 
 # SHAPES
-proc on_grid {value} {
-    return [format %.3f [expr {round($value * 200) / 200.0}]]
-}
-
-proc r {layer x1 y1 x2 y2} {
-    rect $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2]
-}
-
 proc via1 {x y} {
-    r metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    r metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    wire metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    wire metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    wire via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc via2 {x y} {
-    r metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    r metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    r via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    wire metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    wire metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    wire via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
 proc via3 {x y} {
-    r metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
-    r metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    wire metal3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    wire metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    wire via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # li to metal1 on a guard ring side
 proc mcon {x y} {
-    r metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
-    r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    wire metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    wire mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # Wires of a given width between two points on one axis
 proc hwire {layer x1 x2 y {half 0.2}} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    r $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+    wire $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
 }
 
 proc vwire {layer x y1 y2 {half 0.15}} {
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    r $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+    wire $layer [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
 }
 
 # DEVICE GEOMETRY
@@ -147,21 +139,21 @@ proc gate_bar {inst side x} {
     set half [expr {max(0.145, [g $inst l] / 2.0 - 0.02)}]
     set x1 [expr {min([cx $inst] - $half, $x - 0.15)}]
     set x2 [expr {max([cx $inst] + $half, $x + 0.15)}]
-    r metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+    wire metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
 }
 
 # Gate of a single finger device straight up or down to a track
 proc gate_to {inst side y} {
     set yp [expr {$side eq "top" ? [gate_top $inst] : [gate_bottom $inst]}]
     set x [cx $inst]
-    r metal1 [expr {$x - 0.13}] [expr {min($yp, $y)}] [expr {$x + 0.13}] [expr {max($yp, $y)}]
+    wire metal1 [expr {$x - 0.13}] [expr {min($yp, $y)}] [expr {$x + 0.13}] [expr {max($yp, $y)}]
     via1 $x $y
 }
 
 # An unused short gate pad is below the metal1 minimum area, so it is widened
 proc pad_fill {inst side} {
     set y [expr {$side eq "top" ? [gate_top $inst] : [gate_bottom $inst]}]
-    r metal1 [expr {[cx $inst] - 0.185}] [expr {$y - 0.115}] [expr {[cx $inst] + 0.185}] [expr {$y + 0.115}]
+    wire metal1 [expr {[cx $inst] - 0.185}] [expr {$y - 0.115}] [expr {[cx $inst] + 0.185}] [expr {$y + 0.115}]
 }
 
 # Strip k over metal2 to a vertical at x, then metal1 to a track at y
@@ -199,10 +191,10 @@ proc gate_tie {inst side} {
     set xr [expr {[g $inst x2] - 0.265}]
     set yt [gate_top $inst]
     set yb [gate_bottom $inst]
-    r metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.13}] [expr {$yb + 0.115}]
-    r metal1 [expr {[finger $inst 1] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.13}] [expr {$yt + 0.115}]
+    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.13}] [expr {$yb + 0.115}]
+    wire metal1 [expr {[finger $inst 1] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.13}] [expr {$yt + 0.115}]
     set yv [expr {$side eq "top" ? [ring_top $inst] : [ring_bottom $inst]}]
-    r metal1 [expr {$xr - 0.13}] [expr {min($yb - 0.115, $yv)}] [expr {$xr + 0.13}] [expr {max($yt + 0.115, $yv)}]
+    wire metal1 [expr {$xr - 0.13}] [expr {min($yb - 0.115, $yv)}] [expr {$xr + 0.13}] [expr {max($yt + 0.115, $yv)}]
     via1 $xr $yv
 }
 
@@ -211,7 +203,7 @@ proc dummy {inst outer} {
     set nf [g $inst nf]
     set xa [expr {[strip $inst 0] - 0.115}]
     set xb [expr {[strip $inst $nf] + 0.115}]
-    r metal1 $xa [expr {[g $inst y1] + 0.66}] $xb [expr {[g $inst y2] - 0.66}]
+    wire metal1 $xa [expr {[g $inst y1] + 0.66}] $xb [expr {[g $inst y2] - 0.66}]
     set xr [expr {$outer eq "left" ? [g $inst x1] + 0.265 : [g $inst x2] - 0.265}]
     mcon $xr [cy $inst]
     hwire metal1 $xr [expr {$outer eq "left" ? $xa : $xb}] [cy $inst] 0.145
@@ -261,10 +253,10 @@ for {set k 0} {$k <= $tail_nf} {incr k} {
     via1 [strip MT $k] [expr {$k % 2 ? $tail_bus : $tail_vss}]
     if {$k % 2 == 0} { via1 [strip MT $k] $vss_y }
 }
-r metal2 [expr {[strip MT 0] - 0.2}] 3.0 [expr {[strip MT $tail_nf] + 0.2}] [expr {$tail_vss + 0.3}]
+wire metal2 [expr {[strip MT 0] - 0.2}] 3.0 [expr {[strip MT $tail_nf] + 0.2}] [expr {$tail_vss + 0.3}]
 hwire metal2 [strip MT 1] [strip MT [expr {$tail_nf - 1}]] $tail_bus
 set y [gate_top MT]
-r metal1 [expr {[finger MT 0] - 0.23}] [expr {$y - 0.115}] [expr {[finger MT [expr {$tail_nf - 1}]] + 0.23}] [expr {$y + 0.115}]
+wire metal1 [expr {[finger MT 0] - 0.23}] [expr {$y - 0.115}] [expr {[finger MT [expr {$tail_nf - 1}]] + 0.23}] [expr {$y + 0.115}]
 foreach x [list [strip MT 0] [cx MT] [strip MT $tail_nf]] { tie MT bottom $vss_y $x }
 
 # DEGENERATION RS1 RS2
@@ -280,7 +272,7 @@ foreach inst {RS2 RS1} {
         }
     }
 }
-r metal2 [expr {$xm - 0.9}] [expr {$tail_bus - 0.2}] [expr {$xm + 0.9}] [pad_low RS2]
+wire metal2 [expr {$xm - 0.9}] [expr {$tail_bus - 0.2}] [expr {$xm + 0.9}] [pad_low RS2]
 
 # PAIR M1 M2
 # Units A B B A between dummies; gp on the top ring, gn on the bottom ring.
@@ -344,11 +336,11 @@ set vdda_y [expr {$height - 1.5}]
 set top_row [expr {$height - 4.0}]     ;# top of the p-channel devices
 foreach j {1 2} {
     set x [res_x RL $j $rl_pitch 4]
-    r metal1 [expr {$x - 0.6}] [expr {[pad_high RL] - 0.9}] [expr {$x + 0.6}] [expr {$height - 2.8}]
+    wire metal1 [expr {$x - 0.6}] [expr {[pad_high RL] - 0.9}] [expr {$x + 0.6}] [expr {$height - 2.8}]
 }
 foreach {j side} {0 left 3 right} {
     set x [res_x RL $j $rl_pitch 4]
-    r metal1 [expr {$x - 0.6}] [expr {[g RL y1] + 0.9}] [expr {$x + 0.6}] [expr {[g RL y2] - 0.9}]
+    wire metal1 [expr {$x - 0.6}] [expr {[g RL y1] + 0.9}] [expr {$x + 0.6}] [expr {[g RL y2] - 0.9}]
     set xr [expr {$side eq "left" ? [g RL x1] + 0.265 : [g RL x2] - 0.265}]
     mcon $xr [cy RL]
     hwire metal1 $xr $x [cy RL] 0.145
@@ -379,7 +371,7 @@ foreach {net x ys} [list \
     foreach y $ys { via2 $x $y }
 }
 foreach {name x} [list lop $lop_x lon $lon_x] {
-    r metal2 [expr {$x - 1}] [expr {$height - 2.8}] [expr {$x + 1}] [expr {$height - 2}]
+    wire metal2 [expr {$x - 1}] [expr {$height - 2.8}] [expr {$x + 1}] [expr {$height - 2}]
     pin $name metal2 [expr {$x - 1}] [expr {$height - 2}] [expr {$x + 1}] $height
 }
 
@@ -395,19 +387,19 @@ set track [dict create ib 17.0 pbias 18.0 rep_s 19.0 tail_g [gate_top MT] rep_d 
 proc t {net} { global track; dict get $track $net }
 
 foreach inst {RB RG} {
-    r metal1 [expr {[cx $inst] - 0.125}] $vss_y [expr {[cx $inst] + 0.125}] [pad_low $inst]
+    wire metal1 [expr {[cx $inst] - 0.125}] $vss_y [expr {[cx $inst] + 0.125}] [pad_low $inst]
     mcon [cx $inst] [ring_bottom $inst]
 }
 via1 [cx RB] [t rep_g]
-r metal1 [expr {[cx RG] - 0.125}] [expr {[t rep_s] - 0.16}] [expr {[cx RG] + 0.125}] [pad_high RG]
+wire metal1 [expr {[cx RG] - 0.125}] [expr {[t rep_s] - 0.16}] [expr {[cx RG] + 0.125}] [pad_high RG]
 via1 [cx RG] [t rep_s]
 
 set x [cx RBN]
-r metal1 [expr {$x - 0.13}] [expr {[t gn] - 0.16}] [expr {$x + 0.13}] [pad_low RBN]
+wire metal1 [expr {$x - 0.13}] [expr {[t gn] - 0.16}] [expr {$x + 0.13}] [pad_low RBN]
 via1 $x [t gn]
-r metal1 [expr {$x - 0.2}] [pad_high RBN] [expr {$x + 0.2}] [pad_low RBP]
+wire metal1 [expr {$x - 0.2}] [pad_high RBN] [expr {$x + 0.2}] [pad_low RBP]
 via1 $x [t rf_b]
-r metal1 3.3 [expr {[pad_high RBP] - 0.2}] $x [expr {[pad_high RBP] + 0.2}]
+wire metal1 3.3 [expr {[pad_high RBP] - 0.2}] $x [expr {[pad_high RBP] + 0.2}]
 vwire metal1 3.45 [t gp] [pad_high RBP]
 via1 3.45 [t gp]
 
@@ -448,7 +440,7 @@ via1 [finger MT 0] [t tail_g]
 
 # ib pin
 set x [strip MB0 1]
-r metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
+wire metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
 vwire metal2 $x 1 [cy MB0] 0.13
 pin ib metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
 
@@ -496,28 +488,28 @@ part cap_mim_m3_1 CCP 4.5 [expr {$yc + 2.5}] $size(cc)
 
 # Top plates reached from the left over a via stack on its own metal3 island
 proc top_stack {inst y2 y3} {
-    r metal3 2.2 [expr {min($y2, $y3) - 0.3}] 3.0 [expr {max($y2, $y3) + 0.3}]
+    wire metal3 2.2 [expr {min($y2, $y3) - 0.3}] 3.0 [expr {max($y2, $y3) + 0.3}]
     via2 2.6 $y2
     via3 2.6 $y3
-    r metal4 2.2 [expr {$y3 - 0.3}] [expr {[plate_x $inst] + 0.6}] [expr {$y3 + 0.3}]
+    wire metal4 2.2 [expr {$y3 - 0.3}] [expr {[plate_x $inst] + 0.6}] [expr {$y3 + 0.3}]
 }
 top_stack CR [t rep_d] 18.4
 foreach {inst name y} [list CCP rfp [expr {$yc + 8}] CCN rfn [expr {$yc - 8}]] {
     pin $name metal2 0 [expr {$y - 1}] 2 [expr {$y + 1}]
-    r metal2 0 [expr {$y - 0.4}] 2.85 [expr {$y + 0.4}]
+    wire metal2 0 [expr {$y - 0.4}] 2.85 [expr {$y + 0.4}]
     top_stack $inst $y [expr {$y + 0.9}]
 }
 
 # Bottom plates: CR to vss, CCP to gp, CCN to gn
-r metal3 19.0 2.3 21.0 3.6
+wire metal3 19.0 2.3 21.0 3.6
 via2 19.5 2.9
-r metal2 19.3 2.7 20.7 3.7
+wire metal2 19.3 2.7 20.7 3.7
 via1 20.4 $vss_y
-r metal3 21.7 [expr {[t gp] - 0.45}] 22.9 [expr {[t gp] + 0.45}]
+wire metal3 21.7 [expr {[t gp] - 0.45}] 22.9 [expr {[t gp] + 0.45}]
 via2 22.6 [t gp]
 set y [g CCN y2]
-r metal3 21.5 [expr {$y - 1.5}] 23.1 $y
-r metal3 22.3 [expr {$y - 1.5}] 23.1 [expr {max($y, [t gn] + 0.335)}]
+wire metal3 21.5 [expr {$y - 1.5}] 23.1 $y
+wire metal3 22.3 [expr {$y - 1.5}] 23.1 [expr {max($y, [t gn] + 0.335)}]
 via2 22.7 [t gn]
 
 # IF SPINES
@@ -566,7 +558,7 @@ gate_to MPI bottom $y
 hwire metal2 $en_spine [cx MPI] $y
 via1 $en_spine $y
 
-r metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
+wire metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
 vwire metal2 $en_spine 1 6.5 0.13
 via1 $en_spine 6.5
 pin if_en metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
@@ -577,15 +569,15 @@ part cap_mim_m3_1 CIF2 52.0 [expr {$yc - 27.4}] $size(cif)
 foreach {inst spine y} [list CIF1 $ifp_spine [expr {$yc + 15.5}] CIF2 $ifn_spine [expr {$yc - 14}]] {
     via1 $spine $y
     hwire metal2 $spine 50.5 $y 0.14
-    r metal3 50.2 [expr {$y - 0.3}] 50.8 [expr {$y + 1.2}]
+    wire metal3 50.2 [expr {$y - 0.3}] 50.8 [expr {$y + 1.2}]
     via2 50.5 $y
     via3 50.5 [expr {$y + 0.9}]
-    r metal4 50.2 [expr {$y + 0.6}] 52.9 [expr {$y + 1.2}]
+    wire metal4 50.2 [expr {$y + 0.6}] 52.9 [expr {$y + 1.2}]
 }
-r metal3 64.0 2.5 66.0 [expr {[g CIF2 y1] + 0.2}]
-r metal3 64.0 [expr {[g CIF2 y2] - 0.2}] 66.0 [expr {[g CIF1 y1] + 0.2}]
+wire metal3 64.0 2.5 66.0 [expr {[g CIF2 y1] + 0.2}]
+wire metal3 64.0 [expr {[g CIF2 y2] - 0.2}] 66.0 [expr {[g CIF1 y1] + 0.2}]
 via2 64.5 3.0
-r metal2 64.3 2.7 66.2 3.8
+wire metal2 64.3 2.7 66.2 3.8
 via1 65.8 $vss_y
 foreach {name spine y} [list ifp $ifp_spine [expr {$yc + 10}] ifn $ifn_spine [expr {$yc - 10}]] {
     via1 $spine $y
