@@ -17,5 +17,8 @@ ac lin 40 2.402e9 2.480e9
 let s11_db = db(2 * v(rf_in) - 1)
 let s11_max_db = vecmax(s11_db)
 print s11_max_db
+set wr_singlescale
+set wr_vecnames
+wrdata s11_curve.txt s11_db
 .endc
 .end

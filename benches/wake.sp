@@ -123,5 +123,12 @@ let pd_ua = -(sleep_a + sleep_d) * 1e6
 echo "preset_vddd_first_ua = $preset_vddd_first_ua"
 print preset_vdda_first_ua vdda_only_ua preset_ua
 print ready_us bias_error_pct if_cm_error_mv clamp_lead_ns pd_ua
+
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+let en_v = v(en)
+let ready_v = v(ready)
+wrdata wake_curve.txt en_v ready_v drop_ref drop_lna drop_balun_cg drop_balun_cs drop_mixer drop_lobuf cm
 .endc
 .end

@@ -3,6 +3,7 @@
 
 module kotrx_model #(
   parameter real    STEP_PS          = 5.0,     // time step of the signal path
+  parameter bit     START_ON         = 1'b0,    // bias settled at time zero, as after a wake-up
 
   // SIGNAL PATH
   parameter real    LNA_GAIN         = 5.8,     // lna_out over the incident port voltage, at 2.44 GHz
@@ -80,7 +81,7 @@ module kotrx_model #(
   endfunction
 
   // STATE
-  real    i_ref = 0.0, i_lna = 0.0, i_balun = 0.0, i_mixer = 0.0, i_lobuf = 0.0;
+  real    i_ref = START_ON, i_lna = START_ON, i_balun = START_ON, i_mixer = START_ON, i_lobuf = START_ON;
   real    lna_x1 = 0.0, lna_x2 = 0.0, lna_y1 = 0.0, lna_y2 = 0.0;
   real    if_diff = 0.0, clamped = 0.0, supply_mean = 0.0;
   real    port, lna_out, balun_out, mixer_out;

@@ -1,0 +1,49 @@
+kotrx model: mixer with its LO buffer, driven differentially at the balun outputs
+.include kit.spice
+.include supply.spice
+.param amp=5m
+
+* RF AT THE MIXER INPUT
+* The balun's outputs sit about 0.4 V below vdda; the mixer couples them through MIMs.
+vcm cm vdda -0.4
+vrf_p rf_p_s cm sin(0 {amp} 2.44e9)
+vrf_n rf_n_s cm sin(0 {-amp} 2.44e9)
+rrf_p rf_p_s bal_p 1
+rrf_n rf_n_s bal_n 1
+
+* LO, 0.4 V PEAK DIFFERENTIAL AT 1.1 V
+vlo_p lo_p_s 0 sin(1.1 0.2 2.43e9)
+vlo_n lo_n_s 0 sin(1.1 -0.2 2.43e9)
+rlo_p lo_p_s lo_p 50
+rlo_n lo_n_s lo_n 50
+
+xmixer vdda 0 bal_p bal_n lop lon if_p if_n vdda ib_mixer kotrx_mixer
+xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf kotrx_lobuf
+cw_lop lop 0 20f
+cw_lon lon 0 20f
+
+* IF LOAD
+cw_if_p if_p 0 25f
+cw_if_n if_n 0 25f
+cif_p if_p 0 0.5p
+cif_n if_n 0 0.5p
+rif if_p if_n 10k
+
+.control
+set wr_singlescale
+set wr_vecnames
+save if_p if_n bal_p bal_n
+tran 10p 300n 0 10p
+let if_out = v(if_p) - v(if_n)
+let rf_in = v(bal_p) - v(bal_n)
+wrdata mixer_small_if.txt if_out
+wrdata mixer_small_rf.txt rf_in
+alterparam amp=0.15
+reset
+tran 10p 300n 0 10p
+let if_out = v(if_p) - v(if_n)
+let rf_in = v(bal_p) - v(bal_n)
+wrdata mixer_large_if.txt if_out
+wrdata mixer_large_rf.txt rf_in
+.endc
+.end

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""Model bench: block runs at the corner, the model's parameters, the model in Icarus, and the
+transistor chain at the same corner to compare it with."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+HERE = ROOT / "benches" / "model"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CHAIN_EMF = 6.32456e-3          # -40 dBm available
+TWO_TONE_EMF = 11.2468e-3       # -35 dBm each, as in the iip3 bench
+LNA_EMF = (6.32456e-3, 0.1)     # small and large drive of the LNA deck
+BALUN_AMP = (10e-3, 0.2)
+MIXER_AMP = (5e-3, 0.15)        # each side, so the differential drive is twice this
+RF_HZ = 2.44e9
+IF_HZ = 10e6
+FOLDING = math.pi ** 2 / 8
+BAND_HZ = (2.402e9, 2.412e9, 2.422e9, 2.432e9, 2.44e9, 2.45e9, 2.46e9, 2.47e9, 2.48e9)
+IF_SWEEP_HZ = (5e6, 10e6, 20e6, 40e6, 60e6, 80e6, 100e6, 120e6, 150e6, 200e6, 300e6)
+POWER_SWEEP_DBM = (-40, *range(-32, -4))
+
+
+# BLOCK FIGURES
+
+def tone(path, frequency, periods, start=None):
+    """Peak amplitude at frequency over the last whole periods of a waveform (or from start)."""
+    times, values = measure.read_wave(path)
+    if start is None:
+        start = times[-1] - periods / frequency
+    return measure.amplitude(times, values, frequency, start, periods)
+
+
+def iip3_from_compression(small_in, small_out, large_in, large_out):
+    """Peak input IIP3 of a cubic, from the gain lost between a small and a large drive.
+
+    For y = a1 x - a3 x^3 the gain at peak amplitude A is a1 (1 - A^2 / A_iip3^2), so two
+    drives give A_iip3^2 = (large^2 - ratio small^2) / (1 - ratio)."""
+    if min(small_in, small_out, large_in, large_out) <= 0:
+        raise MeasureError("a drive or response is not positive")
+    if large_in <= small_in:
+        raise MeasureError("the large drive is not larger than the small one")
+    ratio = (large_out / large_in) / (small_out / small_in)
+    if ratio >= 1:
+        return math.inf
+    return math.sqrt((large_in ** 2 - ratio * small_in ** 2) / (1 - ratio))
+
+
+def band_fit(peak_hz, low_hz, high_hz):
+    """Centre and Q of a band-pass from its peak and half-power frequencies."""
+    if not 0 < low_hz < peak_hz < high_hz:
+        raise MeasureError(f"half-power points {low_hz:.4g} and {high_hz:.4g} Hz do not enclose the peak {peak_hz:.4g} Hz")
+    return peak_hz, peak_hz / (high_hz - low_hz)
+
+
+def band_pass(frequency, centre, quality):
+    """Magnitude of a unit-peak second-order band-pass."""
+    detune = frequency / centre - centre / frequency
+    return 1 / math.sqrt(1 + (quality * detune) ** 2)
+
+
+def noise_parts(path, block):
+    """Total output noise power density and the part of it from devices of block."""
+    densities = measure.read_prints(path)
+    total = densities.get("onoise_spectrum")
+    if total is None:
+        raise MeasureError(f"{path}: onoise_spectrum is missing")
+    entries = {name: value for name, value in densities.items()
+               if name.startswith("onoise") and name != "onoise_spectrum"}
+    totals = {name: value for name, value in entries.items()
+              if not any(name.startswith(other) and name[len(other)] in "._" for other in entries if other != name)}
+    own = [value ** 2 for name, value in totals.items() if f".{block}." in name]
+    if not own:
+        raise MeasureError(f"{path}: no device of {block}")
+    return total ** 2, sum(own)
+
+
+def compression_point(powers, gains):
+    """Input power at which the gain has fallen 1 dB below its value at the lowest power."""
+    if len(powers) != len(gains) or len(powers) < 2:
+        raise MeasureError("a compression curve needs two or more points")
+    pairs = sorted(zip(powers, gains))
+    target = pairs[0][1] - 1
+    for (p0, g0), (p1, g1) in zip(pairs, pairs[1:]):
+        if g1 <= target < g0 or g1 <= target <= g0 and g0 != g1:
+            return p0 + (p1 - p0) * (g0 - target) / (g0 - g1)
+    raise MeasureError(f"the gain never falls 1 dB below {pairs[0][1]:.3f} dB up to {pairs[-1][0]} dBm")
+
+
+def bandwidth(frequencies, gains):
+    """Frequency at which the gain has fallen 3 dB below its value at the lowest frequency."""
+    pairs = sorted(zip(frequencies, gains))
+    target = pairs[0][1] - 3
+    for (f0, g0), (f1, g1) in zip(pairs, pairs[1:]):
+        if g1 <= target < g0:
+            return f0 + (f1 - f0) * (g0 - target) / (g0 - g1)
+    raise MeasureError(f"the gain stays within 3 dB up to {pairs[-1][0]:.4g} Hz")
+
+
+def printed(path, names):
+    found = measure.read_prints(path)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: {', '.join(missing)} not printed")
+    return [found[name] for name in names]
+
+
+# RUNS
+
+def run(command, folder, log):
+    with open(folder / log, "w") as handle:
+        status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        tail = (folder / log).read_text().splitlines()[-20:]
+        raise MeasureError(f"{' '.join(map(str, command))} exited with {status}\n" + "\n".join(tail))
+
+
+def spice(deck, folder):
+    log = Path(deck).stem + ".log"
+    run(["ngspice", "-b", str(deck)], folder, log)
+    text = (folder / log).read_text()
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
+            raise MeasureError(f"{deck}: {line.strip()}")
+    return folder / log
+
+
+def prepare(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
+    levels = [ROOT / "spice" / name for name in
+              ("kotrx_coil.spice", "kotrx_match.spice", "kotrx_core.spice", "kotrx_analog.spice")]
+    kit = [f".include {header}", f".include {netlist}", *(f".include {level}" for level in levels)]
+    (folder / "kit.spice").write_text("\n".join(kit) + "\n")
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    for name in ("lna.sp", "balun.sp", "mixer.sp", "supply.spice"):
+        (folder / name).write_text((HERE / name).read_text())
+
+    # The chain deck and its fixture, with the cells of this corner in place of the schematics
+    fixture = [line for line in (ROOT / "benches" / "analog_fixture.spice").read_text().splitlines()
+               if not line.lower().startswith(".include")]
+    (folder / "fixture.spice").write_text(".include kit.spice\n" + "\n".join(fixture) + "\n")
+    chain = (ROOT / "benches" / "chain.sp").read_text()
+    if ".include analog_fixture.spice" not in chain:
+        raise MeasureError("benches/chain.sp no longer includes analog_fixture.spice")
+    (folder / "chain.sp").write_text(chain.replace(".include analog_fixture.spice", ".include fixture.spice"))
+
+
+def block_parameters(folder):
+    parameters = {}
+
+    # LNA
+    log = spice("lna.sp", folder)
+    peak, peak_hz, low_hz, high_hz, gain = printed(
+        log, ["lna_peak", "lna_peak_hz", "lna_low_hz", "lna_high_hz", "lna_gain"])
+    centre, quality = band_fit(peak_hz, low_hz, high_hz)
+    small = tone(folder / "lna_small.txt", RF_HZ, 10)
+    large = tone(folder / "lna_large.txt", RF_HZ, 10)
+    parameters["LNA_GAIN"] = gain / band_pass(RF_HZ, centre, quality)
+    parameters["LNA_F0_HZ"] = centre
+    parameters["LNA_Q"] = quality
+    parameters["LNA_IIP3_V"] = iip3_from_compression(LNA_EMF[0] / 2, small, LNA_EMF[1] / 2, large)
+    densities = measure.read_prints(folder / "lna_noise.txt")
+    if "onoise_spectrum" not in densities or "onoise_rrf" not in densities:
+        raise MeasureError("lna_noise.txt: onoise_spectrum or onoise_rrf is missing")
+    lna_total, lna_source = densities["onoise_spectrum"] ** 2, densities["onoise_rrf"] ** 2
+
+    # BALUN, WITH THE MIXER AS ITS LOAD
+    log = spice("balun.sp", folder)
+    balun_gain, static_gain, if_pole, supply_a, supply_b = printed(
+        log, ["balun_gain", "static_gain", "if_pole_hz", "supply_a", "supply_b"])
+    small = tone(folder / "balun_small.txt", RF_HZ, 10)
+    large = tone(folder / "balun_large.txt", RF_HZ, 10)
+    parameters["BALUN_GAIN"] = balun_gain
+    parameters["BALUN_IIP3_V"] = iip3_from_compression(BALUN_AMP[0], small, BALUN_AMP[1], large)
+    parameters["IF_POLE_HZ"] = if_pole
+    parameters["SUPPLY_TO_IF"] = max(supply_a, supply_b)
+    after_total, after_mixer = noise_parts(folder / "balun_noise.txt", "xmixer")
+    after_lna = (after_total + (FOLDING - 1) * after_mixer) / static_gain ** 2
+    parameters["NF_DB"] = 10 * math.log10((lna_total + after_lna) / lna_source)
+
+    # MIXER, WITH ITS LO BUFFER
+    spice("mixer.sp", folder)
+    swing = []
+    for size in ("small", "large"):
+        rf = tone(folder / f"mixer_{size}_rf.txt", RF_HZ, 488, start=1e-7)
+        out = tone(folder / f"mixer_{size}_if.txt", IF_HZ, 2, start=1e-7)
+        swing.append((rf, out))
+    parameters["MIXER_GAIN"] = swing[0][1] / swing[0][0]
+    parameters["MIXER_IIP3_V"] = iip3_from_compression(*swing[0], *swing[1])
+    return parameters
+
+
+# MODEL
+
+def model_runs(folder, parameters):
+    lines = [f"    .{name}({value:.9g})" for name, value in parameters.items() if math.isfinite(value)]
+    (folder / "params.svh").write_text("// Written by benches/model/run.py from the block runs\n" + ",\n".join(lines) + "\n")
+    run(["iverilog", "-g2012", "-I", str(folder), "-o", "model.vvp",
+         str(ROOT / "model" / "kotrx_model.sv"), str(HERE / "kotrx_model_bench.sv")], folder, "iverilog.log")
+
+    def model(name, **plusargs):
+        arguments = [f"+{key}={value}" for key, value in plusargs.items()]
+        run(["vvp", "-n", "model.vvp", f"+out={name}", *arguments], folder, "vvp.log")
+        return folder / name
+
+    def emf(dbm):
+        return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
+
+    figures = {}
+    figures["gain_db"] = measure.gain_db(model("model_chain.txt", emf=CHAIN_EMF), CHAIN_EMF, IF_HZ, 1e-7, 2)
+
+    gains = [measure.gain_db(model(f"model_p{index}.txt", emf=emf(power), stop_ns=200), emf(power), IF_HZ, 1e-7, 1)
+             for index, power in enumerate(POWER_SWEEP_DBM)]
+    figures["p1db_dbm"] = compression_point(POWER_SWEEP_DBM, gains)
+    with open(folder / "compression.csv", "w") as handle:
+        handle.write("input_dbm,gain_db\n")
+        handle.writelines(f"{power},{gain:.4f}\n" for power, gain in zip(POWER_SWEEP_DBM, gains))
+
+    band = [measure.gain_db(model(f"model_band{index}.txt", emf=CHAIN_EMF, frf=rf, flo=rf - IF_HZ),
+                            CHAIN_EMF, IF_HZ, 1e-7, 2) for index, rf in enumerate(BAND_HZ)]
+    figures["band_gain_min_db"], figures["band_gain_max_db"] = min(band), max(band)
+    with open(folder / "band.csv", "w") as handle:
+        handle.write("rf_hz,gain_db\n")
+        handle.writelines(f"{rf:.6g},{gain:.4f}\n" for rf, gain in zip(BAND_HZ, band))
+
+    response = [measure.gain_db(model(f"model_if{index}.txt", emf=CHAIN_EMF, flo=RF_HZ - offset),
+                                CHAIN_EMF, offset, 1e-7, round(offset * 2e-7)) for index, offset in enumerate(IF_SWEEP_HZ)]
+    figures["if_bw_mhz"] = bandwidth(IF_SWEEP_HZ, response) / 1e6
+    with open(folder / "if_response.csv", "w") as handle:
+        handle.write("if_hz,gain_db\n")
+        handle.writelines(f"{offset:.6g},{gain:.4f}\n" for offset, gain in zip(IF_SWEEP_HZ, response))
+
+    two_tone = model("model_two_tone.txt", emf=TWO_TONE_EMF, emf2=TWO_TONE_EMF, frf=2.44e9, frf2=2.445e9, stop_ns=350)
+    figures["iip3_dbm"] = measure.iip3_dbm(two_tone, TWO_TONE_EMF, 5e6, 1.5e-7)
+    return figures
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / os.environ.get("SIGNOFF_CORNER", "tt"))
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        prepare(folder)
+        parameters = block_parameters(folder)
+        # An expanding block has no finite IIP3 and is modelled as linear.
+        for name, value in parameters.items():
+            if math.isfinite(value):
+                print(f"{name.lower()} = {value:.6g}")
+            else:
+                print(f"model: {name} is not finite; the block is modelled as linear", file=sys.stderr)
+        figures = model_runs(folder, parameters)
+        spice("chain.sp", folder)
+        chain = measure.gain_db(folder / "if.txt", CHAIN_EMF, IF_HZ, 1e-7, 2)
+    except (MeasureError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    model_gain = figures.pop("gain_db")
+    print(f"chain_gain_db = {chain:.4f}")
+    print(f"model_gain_db = {model_gain:.4f}")
+    print(f"gain_error_db = {abs(model_gain - chain):.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"nf_dsb_db = {parameters['NF_DB']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
