@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth layout layout-png chain bench crossings psrr-seeds test signoff check clean
+.PHONY: all netlist synth layout layout-png chain bench crossings psrr-seeds seq flow test signoff check clean
 
 all: netlist synth layout
 
@@ -56,6 +56,14 @@ build/kotrx_seq.v: rtl/kotrx_seq.sv synth/kotrx_seq.tcl
 
 build/kotrx_seq.spice: build/kotrx_seq.v scripts/cells2spice.py
 	scripts/cells2spice.py $< $@
+
+# SEQUENCER BENCH AND FLOW
+# The same command benches that signoff runs, by hand, into build/seq and build/flow.
+seq: build/kotrx_seq.v
+	tb/run_seq
+
+flow:
+	flow/run
 
 # LAYOUT
 # Each script draws one cell on the kit's device generators and writes it, with the
