@@ -22,10 +22,19 @@ module kotrx_model #(
 
   // WAKE-UP
   parameter real    IF_DROP_V        = 0.35,    // IF load drop at the final mixer current
-  parameter real    TAU_REF_NS       = 60.0,
-  parameter real    TAU_BLOCK_NS     = 40.0,
-  parameter real    TAU_LNA_NS       = 300.0,   // LNA gate through its bias resistor
-  parameter real    TAU_FAST_NS      = 20.0,    // LNA gate with the resistor bypassed
+  // Each block's current starts after its delay and then settles with its time constant,
+  // both counted from the release of the reference.
+  parameter real    DELAY_REF_NS     = 0.0,
+  parameter real    TAU_REF_NS       = 10.0,
+  parameter real    DELAY_LNA_NS     = 150.0,
+  parameter real    TAU_FAST_NS      = 50.0,    // LNA, gate resistor bypassed
+  parameter real    TAU_LNA_NS       = 300.0,   // LNA, gate through its bias resistor
+  parameter real    DELAY_BALUN_NS   = 150.0,
+  parameter real    TAU_BALUN_NS     = 50.0,
+  parameter real    DELAY_MIXER_NS   = 50.0,
+  parameter real    TAU_MIXER_NS     = 30.0,
+  parameter real    DELAY_LOBUF_NS   = 0.0,
+  parameter real    TAU_LOBUF_NS     = 15.0,
   parameter real    TAU_SLEEP_NS     = 20.0,
   parameter real    TAU_CLAMP_NS     = 1.0
 ) (
@@ -84,19 +93,21 @@ module kotrx_model #(
   real    i_ref = START_ON, i_lna = START_ON, i_balun = START_ON, i_mixer = START_ON, i_lobuf = START_ON;
   real    lna_x1 = 0.0, lna_x2 = 0.0, lna_y1 = 0.0, lna_y2 = 0.0;
   real    if_diff = 0.0, clamped = 0.0, supply_mean = 0.0;
+  real    awake_ns = START_ON ? 1.0e6 : 0.0;
   real    port, lna_out, balun_out, mixer_out;
   integer seed = SEED;
   logic   started = 1'b0;
 
   always #(STEP_PS) begin
     // BIAS
-    // Every block follows the reference; gm follows the square root of its current.
+    // Currents in units of their final values; gm follows the square root of the current.
+    awake_ns = bias_en ? awake_ns + STEP_PS / 1000.0 : 0.0;
     if (bias_en) begin
-      i_ref   = settle(i_ref, 1.0, TAU_REF_NS);
-      i_lna   = settle(i_lna, i_ref, fast ? TAU_FAST_NS : TAU_LNA_NS);
-      i_balun = settle(i_balun, i_ref, TAU_BLOCK_NS);
-      i_mixer = settle(i_mixer, i_ref, TAU_BLOCK_NS);
-      i_lobuf = settle(i_lobuf, i_ref, TAU_BLOCK_NS);
+      i_ref   = settle(i_ref, awake_ns > DELAY_REF_NS, TAU_REF_NS);
+      i_lna   = settle(i_lna, awake_ns > DELAY_LNA_NS, fast ? TAU_FAST_NS : TAU_LNA_NS);
+      i_balun = settle(i_balun, awake_ns > DELAY_BALUN_NS, TAU_BALUN_NS);
+      i_mixer = settle(i_mixer, awake_ns > DELAY_MIXER_NS, TAU_MIXER_NS);
+      i_lobuf = settle(i_lobuf, awake_ns > DELAY_LOBUF_NS, TAU_LOBUF_NS);
     end else begin
       i_ref   = settle(i_ref, 0.0, TAU_SLEEP_NS);
       i_lna   = settle(i_lna, 0.0, TAU_SLEEP_NS);

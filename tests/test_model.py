@@ -145,3 +145,63 @@ def test_printed_figure_that_is_missing_fails(tmp_path):
     log.write_text("balun_gain = 1.4\n")
     with pytest.raises(MeasureError):
         model_bench.printed(log, ["balun_gain", "static_gain"])
+
+
+# WAKE-UP FITS
+
+def delayed_rise(delay, tau, release=100e-9, stop=3e-6, step=1e-9):
+    times = [index * step for index in range(int(stop / step) + 1)]
+    values = [0.0 if time < release + delay else 0.2 * (1 - math.exp(-(time - release - delay) / tau))
+              for time in times]
+    return times, values
+
+
+def test_settling_of_a_known_delayed_rise():
+    times, values = delayed_rise(200e-9, 60e-9)
+    delay, tau = model_bench.settling(times, values, 100e-9, 2.6e-6, 0.2)
+    assert delay == pytest.approx(200e-9, abs=3e-9)
+    assert tau == pytest.approx(60e-9, rel=0.03)
+
+
+def test_settling_tells_a_factor_of_two_in_tau():
+    slow = model_bench.settling(*delayed_rise(50e-9, 80e-9), 100e-9, 2.6e-6, 0.2)[1]
+    fast = model_bench.settling(*delayed_rise(50e-9, 40e-9), 100e-9, 2.6e-6, 0.2)[1]
+    assert slow / fast == pytest.approx(2.0, rel=0.05)
+
+
+def test_settling_of_a_current_already_there_fails():
+    times = [index * 1e-9 for index in range(3000)]
+    with pytest.raises(MeasureError):
+        model_bench.settling(times, [0.2] * 3000, 100e-9, 2.6e-6, 0.2)
+
+
+def test_decay_of_a_known_fall():
+    times = [index * 1e-10 for index in range(20000)]
+    values = [0.5 if time < 1e-6 else 0.5 * math.exp(-(time - 1e-6) / 20e-9) for time in times]
+    assert model_bench.decay(times, values, 1e-6, 0.5) == pytest.approx(20e-9, rel=0.02)
+
+
+def test_decay_that_never_ends_fails():
+    times = [index * 1e-9 for index in range(100)]
+    with pytest.raises(MeasureError):
+        model_bench.decay(times, [0.5] * 100, 10e-9, 0.5)
+
+
+def test_columns_are_read_by_name(tmp_path):
+    path = tmp_path / "drops.txt"
+    path.write_text(" time ref mixer\n 0 0.1 0.6\n 1e-9 0.12 0.65\n")
+    columns = model_bench.read_columns(path)
+    assert columns["mixer"] == [0.6, 0.65]
+    assert columns["ref"] == [0.1, 0.12]
+
+
+def test_columns_with_a_short_line_fail(tmp_path):
+    path = tmp_path / "drops.txt"
+    path.write_text(" time ref mixer\n 0 0.1 0.6\n 1e-9 0.12\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(path)
+
+
+def test_columns_of_a_garbled_file_fail():
+    with pytest.raises(MeasureError):
+        model_bench.read_columns(CASES / "wave_garbled.txt")

@@ -26,6 +26,12 @@ FOLDING = math.pi ** 2 / 8
 BAND_HZ = (2.402e9, 2.412e9, 2.422e9, 2.432e9, 2.44e9, 2.45e9, 2.46e9, 2.47e9, 2.48e9)
 IF_SWEEP_HZ = (5e6, 10e6, 20e6, 40e6, 60e6, 80e6, 100e6, 120e6, 150e6, 200e6, 300e6)
 POWER_SWEEP_DBM = (-40, *range(-32, -4))
+WAKE_RELEASE_S, WAKE_SLEEP_S, WAKE_FINAL_S = 100e-9, 2.6e-6, (2.4e-6, 2.5e-6)
+WAKE_BLOCKS = {("DELAY_REF_NS", "TAU_REF_NS"): ("ref",),
+               ("DELAY_LNA_NS", "TAU_FAST_NS"): ("lna",),
+               ("DELAY_BALUN_NS", "TAU_BALUN_NS"): ("balun_cg", "balun_cs"),
+               ("DELAY_MIXER_NS", "TAU_MIXER_NS"): ("mixer",),
+               ("DELAY_LOBUF_NS", "TAU_LOBUF_NS"): ("lobuf",)}
 
 
 # BLOCK FIGURES
@@ -104,6 +110,70 @@ def bandwidth(frequencies, gains):
     raise MeasureError(f"the gain stays within 3 dB up to {pairs[-1][0]:.4g} Hz")
 
 
+def read_columns(path):
+    """{name: values} from a wrdata file with one time column and named value columns."""
+    with open(path) as handle:
+        names = handle.readline().split()
+        if len(names) < 2 or names[0] != "time":
+            raise MeasureError(f"{path}: expected a header 'time NAME ...', found {names}")
+        columns = {name: [] for name in names}
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(names):
+                raise MeasureError(f"{path}:{number}: expected {len(names)} columns, found {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+            if not all(map(math.isfinite, values)):
+                raise MeasureError(f"{path}:{number}: not finite: {line.strip()}")
+            for name, value in zip(names, values):
+                columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise MeasureError(f"{path}: no waveform")
+    return columns
+
+
+def mean_over(times, values, start, stop):
+    inside = [value for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise MeasureError(f"no samples from {start:.4g} to {stop:.4g} s")
+    return sum(inside) / len(inside)
+
+
+def settling(times, values, release, stop, final):
+    """Delay and time constant of a delayed first-order rise, from its last 50% and 1% errors.
+
+    The error exp(-(t - delay) / tau) is 0.5 at delay + tau ln 2 and 0.01 at delay + tau ln 100."""
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    half = one = None
+    for time, value in zip(times, values):
+        if release <= time <= stop:
+            error = abs(value - final) / abs(final)
+            if error > 0.5:
+                half = time
+            if error > 0.01:
+                one = time
+    if half is None:
+        raise MeasureError("the current is already within half of its final value at the release")
+    tau = max((one - half) / math.log(50), 1e-12)
+    return max(half - tau * math.log(2) - release, 0.0), tau
+
+
+def decay(times, values, start, final):
+    """Time constant of a fall that ends below 1% of final when it did."""
+    last = None
+    for time, value in zip(times, values):
+        if time >= start and abs(value) > 0.01 * abs(final):
+            last = time
+    if last is None:
+        return 1e-12
+    if last >= times[-1]:
+        raise MeasureError("the current has not fallen below 1% by the end of the run")
+    return max((last - start) / math.log(100), 1e-12)
+
+
 def printed(path, names):
     found = measure.read_prints(path)
     missing = [name for name in names if name not in found]
@@ -142,7 +212,7 @@ def prepare(folder):
     kit = [f".include {header}", f".include {netlist}", *(f".include {level}" for level in levels)]
     (folder / "kit.spice").write_text("\n".join(kit) + "\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    for name in ("lna.sp", "balun.sp", "mixer.sp", "supply.spice"):
+    for name in ("lna.sp", "balun.sp", "mixer.sp", "wake.sp", "supply.spice"):
         (folder / name).write_text((HERE / name).read_text())
 
     # The chain deck and its fixture, with the cells of this corner in place of the schematics
@@ -197,6 +267,23 @@ def block_parameters(folder):
         swing.append((rf, out))
     parameters["MIXER_GAIN"] = swing[0][1] / swing[0][0]
     parameters["MIXER_IIP3_V"] = iip3_from_compression(*swing[0], *swing[1])
+
+    # WAKE-UP AND SLEEP
+    # The LNA settles while fast is high, so its fitted time constant is the one with fast.
+    spice("wake.sp", folder)
+    drops = read_columns(folder / "wake_drops.txt")
+    times, slowest = drops["time"], 0.0
+    for (delay_name, tau_name), columns in WAKE_BLOCKS.items():
+        fits = []
+        for column in columns:
+            final = mean_over(times, drops[column], *WAKE_FINAL_S)
+            fits.append(settling(times, drops[column], WAKE_RELEASE_S, WAKE_SLEEP_S, final))
+            slowest = max(slowest, decay(times, drops[column], WAKE_SLEEP_S, final))
+        # the half that reaches 1% last stands for the block
+        delay, tau = max(fits, key=lambda fit: fit[0] + fit[1] * math.log(100))
+        parameters[delay_name], parameters[tau_name] = delay * 1e9, tau * 1e9
+    parameters["IF_DROP_V"] = mean_over(times, drops["mixer"], *WAKE_FINAL_S)
+    parameters["TAU_SLEEP_NS"] = slowest * 1e9
     return parameters
 
 
