@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth layout layout-png chain bench crossings psrr-seeds test signoff check clean
+.PHONY: all netlist schematic-compare synth layout layout-png chain bench crossings psrr-seeds test signoff check clean
 
 all: netlist synth layout
 
@@ -42,6 +42,11 @@ build/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# Netgen and a sorted text diff, each leaf of REVISION (default: before the redraw) against
+# the work tree. Not part of CI. Recorded in doc/schematics.rst.
+schematic-compare:
+	scripts/compare_schematics $(REVISION)
 
 clean:
 	rm -rf build
