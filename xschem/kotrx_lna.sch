@@ -4,105 +4,132 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=120 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=drain}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=source}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {2 mA, 2 um fingers for low gate resistance} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=M2 L=0.15 W=120 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -330 0 1 {name=l5 lab=out}
-C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=cgate}
-C {lab_pin.sym} 20 -270 0 1 {name=l7 lab=drain}
-C {lab_pin.sym} 20 -300 0 1 {name=l8 lab=vss}
-T {cascode} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -600 0 0 {name=R3 W=2.85 L=0.6 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 -630 0 1 {name=l9 lab=cascode}
-C {lab_pin.sym} 0 -570 0 1 {name=l10 lab=cgate}
-C {lab_pin.sym} -20 -600 0 0 {name=l11 lab=vss}
-T {damps the cascode gate above 5 GHz} 40 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 1 {name=l12 lab=gate}
-C {lab_pin.sym} 300 30 0 1 {name=l13 lab=source}
-T {Cex, sets the effective wT with Ls} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -300 0 0 {name=C2 W=8.8 L=8.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 300 -330 0 1 {name=l14 lab=tank}
-C {lab_pin.sym} 300 -270 0 1 {name=l15 lab=vss}
-T {resonates Ld with the balun input} 340 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -600 0 0 {name=R4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -630 0 1 {name=l16 lab=out}
-C {lab_pin.sym} 300 -570 0 1 {name=l17 lab=tank}
-C {lab_pin.sym} 280 -600 0 0 {name=l18 lab=vss}
-T {loss for S22 above 5 GHz} 340 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 -300 0 0 {name=R2 W=0.69 L=9.74 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 -330 0 1 {name=l19 lab=vdda}
-C {lab_pin.sym} 600 -270 0 1 {name=l20 lab=cascode}
-C {lab_pin.sym} 580 -300 0 0 {name=l21 lab=vss}
-T {cascode gate filter} 640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=C3 W=22.22 L=22.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 900 -330 0 1 {name=l22 lab=cascode}
-C {lab_pin.sym} 900 -270 0 1 {name=l23 lab=vss}
-T {RF ground for the cascode gate} 940 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=0.15 W=1.33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l24 lab=ib}
-C {lab_pin.sym} 580 0 0 0 {name=l25 lab=ib}
-C {lab_pin.sym} 620 30 0 1 {name=l26 lab=vss}
-C {lab_pin.sym} 620 0 0 1 {name=l27 lab=vss}
-T {replica, 1:90 by width for 2 mA} 640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=R1 W=0.69 L=20.62 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -30 0 1 {name=l28 lab=ib}
-C {lab_pin.sym} 900 30 0 1 {name=l29 lab=gate}
-C {lab_pin.sym} 880 0 0 0 {name=l30 lab=vss}
-T {gate bias, sets tau with Cdc} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l31 lab=gate}
-C {lab_pin.sym} 1180 0 0 0 {name=l32 lab=fast}
-C {lab_pin.sym} 1220 30 0 1 {name=l33 lab=ib}
-C {lab_pin.sym} 1220 0 0 1 {name=l34 lab=vss}
-T {bypasses R1 while fast is high} 1240 40 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=gate}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=source}
-C {opin.sym} -400 -40 0 0 {name=p5 lab=out}
-C {ipin.sym} -400 0 0 0 {name=p6 lab=fast}
-C {ipin.sym} -400 40 0 0 {name=p7 lab=ib}
-C {sky130_fd_pr/res_high_po.sym} 1620 -630 0 0 {name=R4_1 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -660 0 1 {name=l16s1 lab=out}
-C {lab_pin.sym} 1620 -600 0 1 {name=l17s1 lab=tank}
-C {lab_pin.sym} 1600 -630 0 0 {name=l18s1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -480 0 0 {name=R4_2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -510 0 1 {name=l16s2 lab=out}
-C {lab_pin.sym} 1620 -450 0 1 {name=l17s2 lab=tank}
-C {lab_pin.sym} 1600 -480 0 0 {name=l18s2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -330 0 0 {name=R4_3 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -360 0 1 {name=l16s3 lab=out}
-C {lab_pin.sym} 1620 -300 0 1 {name=l17s3 lab=tank}
-C {lab_pin.sym} 1600 -330 0 0 {name=l18s3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -180 0 0 {name=R4_4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -210 0 1 {name=l16s4 lab=out}
-C {lab_pin.sym} 1620 -150 0 1 {name=l17s4 lab=tank}
-C {lab_pin.sym} 1600 -180 0 0 {name=l18s4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 -30 0 0 {name=R4_5 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -60 0 1 {name=l16s5 lab=out}
-C {lab_pin.sym} 1620 0 0 1 {name=l17s5 lab=tank}
-C {lab_pin.sym} 1600 -30 0 0 {name=l18s5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 120 0 0 {name=R4_6 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 90 0 1 {name=l16s6 lab=out}
-C {lab_pin.sym} 1620 150 0 1 {name=l17s6 lab=tank}
-C {lab_pin.sym} 1600 120 0 0 {name=l18s6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 270 0 0 {name=R4_7 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 240 0 1 {name=l16s7 lab=out}
-C {lab_pin.sym} 1620 300 0 1 {name=l17s7 lab=tank}
-C {lab_pin.sym} 1600 270 0 0 {name=l18s7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 420 0 0 {name=R4_8 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 390 0 1 {name=l16s8 lab=out}
-C {lab_pin.sym} 1620 450 0 1 {name=l17s8 lab=tank}
-C {lab_pin.sym} 1600 420 0 0 {name=l18s8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1620 570 0 0 {name=R4_9 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 540 0 1 {name=l16s9 lab=out}
-C {lab_pin.sym} 1620 600 0 1 {name=l17s9 lab=tank}
-C {lab_pin.sym} 1600 570 0 0 {name=l18s9 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 720 0 0 {name=C3_1 W=22.22 L=22.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1620 690 0 1 {name=l22s1 lab=cascode}
-C {lab_pin.sym} 1620 750 0 1 {name=l23s1 lab=vss}
+C {iopin.sym} -200 -600 0 1 {name=p1 lab=vdda}
+C {iopin.sym} -200 400 0 1 {name=p2 lab=vss}
+C {iopin.sym} -200 0 0 1 {name=p3 lab=gate}
+C {iopin.sym} 800 160 0 0 {name=p4 lab=source}
+C {opin.sym} 2080 -300 0 0 {name=p5 lab=out}
+C {ipin.sym} -200 100 0 0 {name=p6 lab=fast}
+C {ipin.sym} -200 200 0 0 {name=p7 lab=ib}
+T {from Lg} -280 -40 0 0 0.25 0.25 {}
+T {to Ls} 820 180 0 0 0.25 0.25 {}
+T {to Ld and the balun} 2040 -340 0 0 0.25 0.25 {}
+N -200 -600 380 -600 {}
+N -200 400 1980 400 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=120 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 0 720 0 {}
+C {lab_pin.sym} 720 0 0 1 {name=l1 lab=vss}
+T {2 mA, 2 um fingers for low gate resistance} 640 40 0 0 0.25 0.25 {}
+N -200 0 580 0 {}
+N 620 30 620 160 {}
+N 500 160 800 160 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M2 L=0.15 W=120 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+N 620 -200 720 -200 {}
+C {lab_pin.sym} 720 -200 0 1 {name=l2 lab=vss}
+T {cascode} 640 -160 0 0 0.25 0.25 {}
+N 620 -170 620 -30 {}
+C {lab_wire.sym} 620 -100 1 0 {name=l3 lab=drain}
+N 510 -200 580 -200 {}
+C {lab_wire.sym} 560 -200 0 0 {name=l4 lab=cgate}
+
+C {sky130_fd_pr/res_high_po.sym} 480 -200 3 0 {name=R3 W=2.85 L=0.6 model=res_high_po spiceprefix=X mult=1}
+N 480 -180 480 -160 {}
+C {lab_pin.sym} 480 -160 0 0 {name=l5 lab=vss}
+T {damps the cascode gate
+above 5 GHz} 420 -140 0 0 0.25 0.25 {}
+N 40 -200 450 -200 {}
+C {lab_wire.sym} 430 -200 0 0 {name=l6 lab=cascode}
+
+C {sky130_fd_pr/res_high_po.sym} 380 -330 0 0 {name=R2 W=0.69 L=9.74 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 360 -330 0 0 {name=l7 lab=vss}
+T {cascode gate filter} 400 -400 0 0 0.25 0.25 {}
+N 380 -600 380 -360 {}
+N 380 -300 380 -200 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -130 0 0 {name=C3 W=22.22 L=22.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 220 -100 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 40 -130 0 0 {name=C3_1 W=22.22 L=22.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 40 -100 0 0 {name=l9 lab=vss}
+N 220 -200 220 -160 {}
+N 40 -200 40 -160 {}
+T {RF ground for the cascode gate,
+two MIMs below the 30 um limit} -40 -280 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 100 0 0 {name=C1 W=17.2 L=17.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cex, sets the effective wT with Ls} 420 180 0 0 0.25 0.25 {}
+N 500 0 500 70 {}
+N 500 130 500 160 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 20 100 120 100 {}
+C {lab_pin.sym} 120 100 0 1 {name=l10 lab=vss}
+T {bypasses R1 while fast is high} -160 215 0 0 0.25 0.25 {}
+N -200 100 -20 100 {}
+N 20 0 20 70 {}
+N 20 130 20 200 {}
+
+C {sky130_fd_pr/res_high_po.sym} 260 100 2 1 {name=R1 W=0.69 L=20.62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 240 100 0 0 {name=l11 lab=vss}
+T {gate bias, sets tau with Cdc} 280 140 0 0 0.25 0.25 {}
+N 260 0 260 70 {}
+N 260 130 260 200 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 420 260 0 0 {name=M3 L=0.15 W=1.33 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {replica, 1:90 by width for 2 mA} 470 300 0 0 0.25 0.25 {}
+N -200 200 440 200 {}
+N 400 200 400 260 {}
+N 440 200 440 230 {}
+N 440 260 440 290 {}
+N 440 290 440 400 {}
+
+C {sky130_fd_pr/res_high_po.sym} 800 -240 0 0 {name=R4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 -240 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 920 -240 0 0 {name=R4_1 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 -240 0 0 {name=l21 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1040 -240 0 0 {name=R4_2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1020 -240 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1160 -240 0 0 {name=R4_3 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 -240 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1280 -240 0 0 {name=R4_4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1260 -240 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 -240 0 0 {name=R4_5 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1380 -240 0 0 {name=l25 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1520 -240 0 0 {name=R4_6 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -240 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1640 -240 0 0 {name=R4_7 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 -240 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1760 -240 0 0 {name=R4_8 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1740 -240 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1880 -240 0 0 {name=R4_9 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1860 -240 0 0 {name=l29 lab=vss}
+N 800 -300 800 -270 {}
+N 920 -300 920 -270 {}
+N 1040 -300 1040 -270 {}
+N 1160 -300 1160 -270 {}
+N 1280 -300 1280 -270 {}
+N 1400 -300 1400 -270 {}
+N 1520 -300 1520 -270 {}
+N 1640 -300 1640 -270 {}
+N 1760 -300 1760 -270 {}
+N 1880 -300 1880 -270 {}
+N 800 -210 800 -180 {}
+N 920 -210 920 -180 {}
+N 1040 -210 1040 -180 {}
+N 1160 -210 1160 -180 {}
+N 1280 -210 1280 -180 {}
+N 1400 -210 1400 -180 {}
+N 1520 -210 1520 -180 {}
+N 1640 -210 1640 -180 {}
+N 1760 -210 1760 -180 {}
+N 1880 -210 1880 -180 {}
+T {tank loss for S22 above 5 GHz, ten strips in parallel} 800 -380 0 0 0.25 0.25 {}
+N 620 -300 2080 -300 {}
+N 620 -230 620 -300 {}
+N 800 -180 1980 -180 {}
+C {lab_wire.sym} 1940 -180 0 0 {name=l30 lab=tank}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -150 0 0 {name=C2 W=8.8 L=8.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {resonates Ld with the balun input} 2000 -100 0 0 0.25 0.25 {}
+N 1980 -120 1980 400 {}
