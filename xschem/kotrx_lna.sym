@@ -12,10 +12,10 @@ L 4 100 -80 100 80 {}
 L 4 100 80 -100 80 {}
 L 4 -100 80 -100 -80 {}
 L 4 0 -100 0 -80 {}
-L 4 40 80 40 100 {}
+L 4 40 100 40 80 {}
 L 4 -120 -40 -100 -40 {}
-L 4 -40 80 -40 100 {}
-L 4 100 0 120 0 {}
+L 4 -40 100 -40 80 {}
+L 4 120 0 100 0 {}
 L 4 -120 0 -100 0 {}
 L 4 -120 40 -100 40 {}
 B 5 -2.5 -102.5 2.5 -97.5 {name=vdda dir=inout}
