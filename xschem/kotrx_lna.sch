@@ -8,14 +8,14 @@ C {iopin.sym} -200 -600 0 1 {name=p1 lab=vdda}
 C {iopin.sym} -200 400 0 1 {name=p2 lab=vss}
 C {iopin.sym} -200 0 0 1 {name=p3 lab=gate}
 C {iopin.sym} 800 160 0 0 {name=p4 lab=source}
-C {opin.sym} 2080 -300 0 0 {name=p5 lab=out}
+C {opin.sym} 2340 -300 0 0 {name=p5 lab=out}
 C {ipin.sym} -200 100 0 0 {name=p6 lab=fast}
 C {ipin.sym} -200 200 0 0 {name=p7 lab=ib}
 T {from Lg} -280 -40 0 0 0.25 0.25 {}
 T {to Ls} 820 180 0 0 0.25 0.25 {}
-T {to Ld and the balun} 2040 -340 0 0 0.25 0.25 {}
+T {to Ld and the balun} 2300 -340 0 0 0.25 0.25 {}
 N -200 -600 380 -600 {}
-N -200 400 1980 400 {}
+N -200 400 2240 400 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 L=0.15 W=120 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
 N 620 0 720 0 {}
@@ -86,50 +86,50 @@ N 440 290 440 400 {}
 
 C {sky130_fd_pr/res_high_po.sym} 800 -240 0 0 {name=R4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 -240 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 920 -240 0 0 {name=R4_1 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 900 -240 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1040 -240 0 0 {name=R4_2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1020 -240 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1160 -240 0 0 {name=R4_3 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 -240 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 -240 0 0 {name=R4_4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1260 -240 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -240 0 0 {name=R4_5 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1380 -240 0 0 {name=l25 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1520 -240 0 0 {name=R4_6 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -240 0 0 {name=l26 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1640 -240 0 0 {name=R4_7 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1620 -240 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1760 -240 0 0 {name=R4_8 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1740 -240 0 0 {name=l28 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1880 -240 0 0 {name=R4_9 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1860 -240 0 0 {name=l29 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 940 -240 0 0 {name=R4_1 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 920 -240 0 0 {name=l21 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1080 -240 0 0 {name=R4_2 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1060 -240 0 0 {name=l22 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1220 -240 0 0 {name=R4_3 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1200 -240 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1360 -240 0 0 {name=R4_4 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1340 -240 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1500 -240 0 0 {name=R4_5 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1480 -240 0 0 {name=l25 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1640 -240 0 0 {name=R4_6 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1620 -240 0 0 {name=l26 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1780 -240 0 0 {name=R4_7 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1760 -240 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1920 -240 0 0 {name=R4_8 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 -240 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2060 -240 0 0 {name=R4_9 W=5.73 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2040 -240 0 0 {name=l29 lab=vss}
 N 800 -300 800 -270 {}
-N 920 -300 920 -270 {}
-N 1040 -300 1040 -270 {}
-N 1160 -300 1160 -270 {}
-N 1280 -300 1280 -270 {}
-N 1400 -300 1400 -270 {}
-N 1520 -300 1520 -270 {}
+N 940 -300 940 -270 {}
+N 1080 -300 1080 -270 {}
+N 1220 -300 1220 -270 {}
+N 1360 -300 1360 -270 {}
+N 1500 -300 1500 -270 {}
 N 1640 -300 1640 -270 {}
-N 1760 -300 1760 -270 {}
-N 1880 -300 1880 -270 {}
+N 1780 -300 1780 -270 {}
+N 1920 -300 1920 -270 {}
+N 2060 -300 2060 -270 {}
 N 800 -210 800 -180 {}
-N 920 -210 920 -180 {}
-N 1040 -210 1040 -180 {}
-N 1160 -210 1160 -180 {}
-N 1280 -210 1280 -180 {}
-N 1400 -210 1400 -180 {}
-N 1520 -210 1520 -180 {}
+N 940 -210 940 -180 {}
+N 1080 -210 1080 -180 {}
+N 1220 -210 1220 -180 {}
+N 1360 -210 1360 -180 {}
+N 1500 -210 1500 -180 {}
 N 1640 -210 1640 -180 {}
-N 1760 -210 1760 -180 {}
-N 1880 -210 1880 -180 {}
+N 1780 -210 1780 -180 {}
+N 1920 -210 1920 -180 {}
+N 2060 -210 2060 -180 {}
 T {tank loss for S22 above 5 GHz, ten strips in parallel} 800 -380 0 0 0.25 0.25 {}
-N 620 -300 2080 -300 {}
+N 620 -300 2340 -300 {}
 N 620 -230 620 -300 {}
-N 800 -180 1980 -180 {}
-C {lab_wire.sym} 1940 -180 0 0 {name=l30 lab=tank}
+N 800 -180 2240 -180 {}
+C {lab_wire.sym} 2200 -180 0 0 {name=l30 lab=tank}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -150 0 0 {name=C2 W=8.8 L=8.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {resonates Ld with the balun input} 2000 -100 0 0 0.25 0.25 {}
-N 1980 -120 1980 400 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 -150 0 0 {name=C2 W=8.8 L=8.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {resonates Ld with the balun input} 2260 -100 0 0 0.25 0.25 {}
+N 2240 -120 2240 400 {}
