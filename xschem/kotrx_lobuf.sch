@@ -4,167 +4,190 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -400 -360 0 0 {name=p7 lab=vss}
-C {ipin.sym} -400 -320 0 0 {name=p8 lab=lo_p}
-C {ipin.sym} -400 -280 0 0 {name=p9 lab=lo_n}
-C {opin.sym} -400 -240 0 0 {name=p10 lab=lop}
-C {opin.sym} -400 -200 0 0 {name=p11 lab=lon}
-C {ipin.sym} -400 -160 0 0 {name=p12 lab=ib}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=pbias}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=ib}
-C {lab_pin.sym} 220 30 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MP0 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -270 0 1 {name=l9 lab=pbias}
-C {lab_pin.sym} 180 -300 0 0 {name=l10 lab=pbias}
-C {lab_pin.sym} 220 -330 0 1 {name=l11 lab=vdda}
-C {lab_pin.sym} 220 -300 0 1 {name=l12 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -270 0 1 {name=l13 lab=rep_d}
-C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=pbias}
-C {lab_pin.sym} 420 -330 0 1 {name=l15 lab=vdda}
-C {lab_pin.sym} 420 -300 0 1 {name=l16 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MR L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=rep_d}
-C {lab_pin.sym} 380 0 0 0 {name=l18 lab=rep_g}
-C {lab_pin.sym} 420 30 0 1 {name=l19 lab=vss}
-C {lab_pin.sym} 420 0 0 1 {name=l20 lab=vss}
-T {quad replica at 20 uA} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 250 0 0 {name=CR W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 400 220 0 1 {name=l21 lab=rep_d}
-C {lab_pin.sym} 400 280 0 1 {name=l22 lab=vss}
-T {loop compensation} 440 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MI L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l23 lab=ref_p}
-C {lab_pin.sym} 580 0 0 0 {name=l24 lab=rep_d}
-C {lab_pin.sym} 620 30 0 1 {name=l25 lab=en_s}
-C {lab_pin.sym} 620 0 0 1 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l27 lab=en_s}
-C {lab_pin.sym} 580 250 0 0 {name=l28 lab=ib}
-C {lab_pin.sym} 620 280 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 620 250 0 1 {name=l30 lab=vss}
-T {off while ib is low, wide so that its drop leaves the loop headroom at ss_cold} 640 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -270 0 1 {name=l31 lab=ref_p}
-C {lab_pin.sym} 780 -300 0 0 {name=l32 lab=ref_p}
-C {lab_pin.sym} 820 -330 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 820 -300 0 1 {name=l34 lab=vdda}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MPR L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 -270 0 1 {name=l35 lab=rep_g}
-C {lab_pin.sym} 980 -300 0 0 {name=l36 lab=ref_p}
-C {lab_pin.sym} 1020 -330 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 1020 -300 0 1 {name=l38 lab=vdda}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=RT W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -30 0 1 {name=l39 lab=rep_g}
-C {lab_pin.sym} 1000 30 0 1 {name=l40 lab=vss}
-C {lab_pin.sym} 980 0 0 0 {name=l41 lab=vss}
-T {VGS/R, about 27 uA} 1040 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MP3 L=0.5 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -270 0 1 {name=l42 lab=tail_g}
-C {lab_pin.sym} 1180 -300 0 0 {name=l43 lab=ref_p}
-C {lab_pin.sym} 1220 -330 0 1 {name=l44 lab=vdda}
-C {lab_pin.sym} 1220 -300 0 1 {name=l45 lab=vdda}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN0 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l46 lab=tail_g}
-C {lab_pin.sym} 1180 0 0 0 {name=l47 lab=tail_g}
-C {lab_pin.sym} 1220 30 0 1 {name=l48 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l49 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MT L=0.3 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l50 lab=tail}
-C {lab_pin.sym} 1180 300 0 0 {name=l51 lab=tail_g}
-C {lab_pin.sym} 1220 330 0 1 {name=l52 lab=vss}
-C {lab_pin.sym} 1220 300 0 1 {name=l53 lab=vss}
-T {30 x MN0, 1.5 mA} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -100 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 -130 0 1 {name=l54 lab=lon}
-C {lab_pin.sym} 1380 -100 0 0 {name=l55 lab=lo_p}
-C {lab_pin.sym} 1420 -70 0 1 {name=l56 lab=tail}
-C {lab_pin.sym} 1420 -100 0 1 {name=l57 lab=vss}
-T {switches fully at 0.4 V pk diff} 1440 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=M2 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -130 0 1 {name=l58 lab=lop}
-C {lab_pin.sym} 1580 -100 0 0 {name=l59 lab=lo_n}
-C {lab_pin.sym} 1620 -70 0 1 {name=l60 lab=tail}
-C {lab_pin.sym} 1620 -100 0 1 {name=l61 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 -400 0 0 {name=RL1 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 -430 0 1 {name=l62 lab=top}
-C {lab_pin.sym} 1400 -370 0 1 {name=l63 lab=lon}
-C {lab_pin.sym} 1380 -400 0 0 {name=l64 lab=vss}
-T {0.37 to 0.41 V pk diff at the quad} 1440 -460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 -400 0 0 {name=RL2 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1600 -430 0 1 {name=l65 lab=top}
-C {lab_pin.sym} 1600 -370 0 1 {name=l66 lab=lop}
-C {lab_pin.sym} 1580 -400 0 0 {name=l67 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 -700 0 0 {name=RSH W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -730 0 1 {name=l68 lab=vdda}
-C {lab_pin.sym} 1500 -670 0 1 {name=l69 lab=top}
-C {lab_pin.sym} 1480 -700 0 0 {name=l70 lab=vss}
-T {6.3 ohm in 16 strips, reads the pair current} 1540 -760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2020 -730 0 0 {name=RSH_1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 -760 0 1 {name=l68s1 lab=vdda}
-C {lab_pin.sym} 2020 -700 0 1 {name=l69s1 lab=top}
-C {lab_pin.sym} 2000 -730 0 0 {name=l70s1 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -580 0 0 {name=RSH_2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 -610 0 1 {name=l68s2 lab=vdda}
-C {lab_pin.sym} 2020 -550 0 1 {name=l69s2 lab=top}
-C {lab_pin.sym} 2000 -580 0 0 {name=l70s2 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -430 0 0 {name=RSH_3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 -460 0 1 {name=l68s3 lab=vdda}
-C {lab_pin.sym} 2020 -400 0 1 {name=l69s3 lab=top}
-C {lab_pin.sym} 2000 -430 0 0 {name=l70s3 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -280 0 0 {name=RSH_4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 -310 0 1 {name=l68s4 lab=vdda}
-C {lab_pin.sym} 2020 -250 0 1 {name=l69s4 lab=top}
-C {lab_pin.sym} 2000 -280 0 0 {name=l70s4 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 -130 0 0 {name=RSH_5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 -160 0 1 {name=l68s5 lab=vdda}
-C {lab_pin.sym} 2020 -100 0 1 {name=l69s5 lab=top}
-C {lab_pin.sym} 2000 -130 0 0 {name=l70s5 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 20 0 0 {name=RSH_6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 -10 0 1 {name=l68s6 lab=vdda}
-C {lab_pin.sym} 2020 50 0 1 {name=l69s6 lab=top}
-C {lab_pin.sym} 2000 20 0 0 {name=l70s6 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2020 170 0 0 {name=RSH_7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2020 140 0 1 {name=l68s7 lab=vdda}
-C {lab_pin.sym} 2020 200 0 1 {name=l69s7 lab=top}
-C {lab_pin.sym} 2000 170 0 0 {name=l70s7 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 -730 0 0 {name=RSH_8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 -760 0 1 {name=l68s8 lab=vdda}
-C {lab_pin.sym} 2320 -700 0 1 {name=l69s8 lab=top}
-C {lab_pin.sym} 2300 -730 0 0 {name=l70s8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 -580 0 0 {name=RSH_9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 -610 0 1 {name=l68s9 lab=vdda}
-C {lab_pin.sym} 2320 -550 0 1 {name=l69s9 lab=top}
-C {lab_pin.sym} 2300 -580 0 0 {name=l70s9 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 -430 0 0 {name=RSH_10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 -460 0 1 {name=l68s10 lab=vdda}
-C {lab_pin.sym} 2320 -400 0 1 {name=l69s10 lab=top}
-C {lab_pin.sym} 2300 -430 0 0 {name=l70s10 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 -280 0 0 {name=RSH_11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 -310 0 1 {name=l68s11 lab=vdda}
-C {lab_pin.sym} 2320 -250 0 1 {name=l69s11 lab=top}
-C {lab_pin.sym} 2300 -280 0 0 {name=l70s11 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 -130 0 0 {name=RSH_12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 -160 0 1 {name=l68s12 lab=vdda}
-C {lab_pin.sym} 2320 -100 0 1 {name=l69s12 lab=top}
-C {lab_pin.sym} 2300 -130 0 0 {name=l70s12 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 20 0 0 {name=RSH_13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 -10 0 1 {name=l68s13 lab=vdda}
-C {lab_pin.sym} 2320 50 0 1 {name=l69s13 lab=top}
-C {lab_pin.sym} 2300 20 0 0 {name=l70s13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 170 0 0 {name=RSH_14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 140 0 1 {name=l68s14 lab=vdda}
-C {lab_pin.sym} 2320 200 0 1 {name=l69s14 lab=top}
-C {lab_pin.sym} 2300 170 0 0 {name=l70s14 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2320 320 0 0 {name=RSH_15 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2320 290 0 1 {name=l68s15 lab=vdda}
-C {lab_pin.sym} 2320 350 0 1 {name=l69s15 lab=top}
-C {lab_pin.sym} 2300 320 0 0 {name=l70s15 lab=vss}
+C {iopin.sym} -300 -800 0 1 {name=p6 lab=vdda}
+C {iopin.sym} -300 400 0 1 {name=p7 lab=vss}
+C {ipin.sym} 2140 -100 0 0 {name=p8 lab=lo_p}
+C {ipin.sym} 2880 -100 0 1 {name=p9 lab=lo_n}
+C {opin.sym} 2880 -200 0 0 {name=p10 lab=lop}
+C {opin.sym} 2880 -240 0 0 {name=p11 lab=lon}
+C {ipin.sym} -300 120 0 0 {name=p12 lab=ib}
+N -300 -800 3510 -800 {}
+N -300 400 2460 400 {}
+T {bench LO, DC coupled} 2040 -60 0 0 0.25 0.25 {}
+T {to the quad gates} 2760 -300 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 1 {name=MB0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 80 200 80 230 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 280 200 280 230 {}
+N 80 230 80 400 {}
+N 280 230 280 400 {}
+N 120 200 240 200 {}
+N -300 120 200 120 {}
+N 200 120 200 200 {}
+N 80 120 80 170 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 1 {name=MP0 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 280 -700 280 -730 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -700 0 0 {name=MP1 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 520 -700 520 -730 {}
+N 280 -730 280 -800 {}
+N 520 -730 520 -800 {}
+N 320 -700 480 -700 {}
+N 280 -640 400 -640 {}
+N 400 -640 400 -700 {}
+N 280 -670 280 170 {}
+C {lab_wire.sym} 280 -300 1 0 {name=l1 lab=pbias}
+T {ib copied 1:1 into the replica} -60 280 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 1 {name=MR L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 520 200 520 230 {}
+N 520 230 520 400 {}
+N 520 -670 520 170 {}
+C {lab_wire.sym} 520 -400 1 0 {name=l2 lab=rep_d}
+T {quad replica at 20 uA} 440 280 0 0 0.25 0.25 {}
+N 420 -200 520 -200 {}
+N 520 -200 720 -200 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -140 0 0 {name=CR W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 420 -200 420 -170 {}
+N 420 -110 420 400 {}
+T {loop compensation} 300 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 -700 0 1 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 760 -700 760 -730 {}
+N 760 -730 760 -800 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 0 {name=MI L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 760 -200 860 -200 {}
+C {lab_pin.sym} 860 -200 0 1 {name=l3 lab=vss}
+N 760 -670 760 -230 {}
+C {lab_wire.sym} 760 -450 1 0 {name=l4 lab=ref_p}
+T {loop amplifier} 620 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 200 0 0 {name=MS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 760 200 760 230 {}
+N 760 230 760 400 {}
+N 760 -170 760 170 {}
+C {lab_wire.sym} 760 100 3 0 {name=l5 lab=en_s}
+C {lab_pin.sym} 720 200 0 0 {name=l6 lab=ib}
+T {off while ib is low, wide so that its drop
+leaves the loop headroom at ss_cold} 640 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -700 0 0 {name=MPR L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1000 -700 1000 -730 {}
+N 1000 -730 1000 -800 {}
+N 800 -700 960 -700 {}
+N 760 -640 880 -640 {}
+N 880 -640 880 -700 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RT W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 980 100 0 0 {name=l7 lab=vss}
+N 1000 -670 1000 70 {}
+N 1000 130 1000 400 {}
+C {lab_wire.sym} 1000 -300 1 0 {name=l8 lab=rep_g}
+N 1000 0 560 0 {}
+N 560 0 560 200 {}
+T {VGS/R, about 27 uA} 1020 160 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP3 L=0.5 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 1220 -700 1220 -730 {}
+N 1220 -730 1220 -800 {}
+C {lab_pin.sym} 1180 -700 0 0 {name=l9 lab=ref_p}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=MN0 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1220 200 1220 230 {}
+N 1220 230 1220 400 {}
+N 1220 -670 1220 170 {}
+C {lab_wire.sym} 1220 -300 1 0 {name=l10 lab=tail_g}
+N 1220 140 1300 140 {}
+N 1300 140 1300 200 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MT L=0.3 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2460 200 2460 230 {}
+N 2460 230 2460 400 {}
+N 1260 200 2420 200 {}
+T {30 x MN0, 1.5 mA} 2500 250 0 0 0.25 0.25 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2320 -100 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 1 {name=M2 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+N 2340 -100 2460 -100 {}
+N 2580 -100 2460 -100 {}
+C {lab_wire.sym} 2460 -100 0 0 {name=l11 lab=vss}
+N 2140 -100 2300 -100 {}
+N 2620 -100 2880 -100 {}
+N 2340 -70 2340 -20 {}
+N 2340 -20 2580 -20 {}
+N 2580 -70 2580 -20 {}
+N 2460 170 2460 -20 {}
+C {lab_wire.sym} 2460 60 1 0 {name=l12 lab=tail}
+T {switches fully at 0.4 V pk diff} 2320 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 -300 0 0 {name=l13 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 -300 0 1 {name=l14 lab=vss}
+N 2340 -270 2340 -130 {}
+N 2580 -270 2580 -130 {}
+N 2340 -240 2880 -240 {}
+N 2580 -200 2880 -200 {}
+T {0.37 to 0.41 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
+N 2340 -330 2340 -400 {}
+N 2580 -330 2580 -400 {}
+N 1410 -400 3510 -400 {}
+C {lab_wire.sym} 2460 -400 0 0 {name=l15 lab=top}
+C {sky130_fd_pr/res_high_po.sym} 1410 -520 0 0 {name=RSH W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1390 -520 0 0 {name=l16 lab=vss}
+N 1410 -800 1410 -550 {}
+N 1410 -490 1410 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 1550 -520 0 0 {name=RSH_1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1530 -520 0 0 {name=l17 lab=vss}
+N 1550 -800 1550 -550 {}
+N 1550 -490 1550 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 1690 -520 0 0 {name=RSH_2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1670 -520 0 0 {name=l18 lab=vss}
+N 1690 -800 1690 -550 {}
+N 1690 -490 1690 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 1830 -520 0 0 {name=RSH_3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1810 -520 0 0 {name=l19 lab=vss}
+N 1830 -800 1830 -550 {}
+N 1830 -490 1830 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 1970 -520 0 0 {name=RSH_4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1950 -520 0 0 {name=l20 lab=vss}
+N 1970 -800 1970 -550 {}
+N 1970 -490 1970 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2110 -520 0 0 {name=RSH_5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2090 -520 0 0 {name=l21 lab=vss}
+N 2110 -800 2110 -550 {}
+N 2110 -490 2110 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2250 -520 0 0 {name=RSH_6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2230 -520 0 0 {name=l22 lab=vss}
+N 2250 -800 2250 -550 {}
+N 2250 -490 2250 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2390 -520 0 0 {name=RSH_7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2370 -520 0 0 {name=l23 lab=vss}
+N 2390 -800 2390 -550 {}
+N 2390 -490 2390 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2530 -520 0 0 {name=RSH_8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2510 -520 0 0 {name=l24 lab=vss}
+N 2530 -800 2530 -550 {}
+N 2530 -490 2530 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2670 -520 0 0 {name=RSH_9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2650 -520 0 0 {name=l25 lab=vss}
+N 2670 -800 2670 -550 {}
+N 2670 -490 2670 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2810 -520 0 0 {name=RSH_10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2790 -520 0 0 {name=l26 lab=vss}
+N 2810 -800 2810 -550 {}
+N 2810 -490 2810 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 2950 -520 0 0 {name=RSH_11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2930 -520 0 0 {name=l27 lab=vss}
+N 2950 -800 2950 -550 {}
+N 2950 -490 2950 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 3090 -520 0 0 {name=RSH_12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3070 -520 0 0 {name=l28 lab=vss}
+N 3090 -800 3090 -550 {}
+N 3090 -490 3090 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 3230 -520 0 0 {name=RSH_13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3210 -520 0 0 {name=l29 lab=vss}
+N 3230 -800 3230 -550 {}
+N 3230 -490 3230 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 3370 -520 0 0 {name=RSH_14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3350 -520 0 0 {name=l30 lab=vss}
+N 3370 -800 3370 -550 {}
+N 3370 -490 3370 -400 {}
+C {sky130_fd_pr/res_high_po.sym} 3510 -520 0 0 {name=RSH_15 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3490 -520 0 0 {name=l31 lab=vss}
+N 3510 -800 3510 -550 {}
+N 3510 -490 3510 -400 {}
+T {6.3 ohm in 16 strips, reads the pair current} 1410 -610 0 0 0.25 0.25 {}
