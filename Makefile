@@ -9,7 +9,7 @@ CORNER ?= tt
 BENCH ?= chain
 CONFIG ?= signoff/kotrx.toml
 
-.PHONY: all netlist synth layout layout-png chain bench crossings psrr-seeds seq flow test signoff check clean
+.PHONY: all netlist schematic-compare synth layout layout-png chain bench crossings psrr-seeds seq flow test signoff check clean
 
 all: netlist synth layout
 
@@ -37,11 +37,16 @@ check: test signoff
 netlist: $(NETLISTS)
 
 # xschem exits without a netlist when HOME has no .xschem, so a private HOME is kept in build/
-build/%.spice: xschem/%.sch
+build/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xhome/.xschem
 	HOME=$(CURDIR)/build/xhome xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build $<
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@" >&2; rm -f $@; exit 1; }
+
+# Netgen and a sorted text diff, each leaf of REVISION (default: before the redraw) against
+# the work tree. Not part of CI. Recorded in doc/schematics.rst.
+schematic-compare:
+	scripts/compare_schematics $(REVISION)
 
 clean:
 	rm -rf build
