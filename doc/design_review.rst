@@ -39,7 +39,9 @@ a corner is named.
      - clk_ref must run for 6 cycles after en falls, and rst_n forces sleep
        with no clock.
      - ``wake`` stops the clock 6 cycles after en falls and reads pd_ua.
-       The sequencer's own reset test is still to come.
+       ``seq`` stops the clock 6 cycles after en falls, resets with the clock
+       stopped mid-wake and mid-active, and runs the Icarus reset test on the
+       RTL and the gates (row sequencer_bench).
    * - An unpowered VDDD reads as bias on
      - With VDDA up and VDDD at 0 V, an active-high pd reads low and the
        reference starts with no ready.
@@ -69,7 +71,8 @@ a corner is named.
      - medium
      - The mixer gain counts the 0.5 pF and 10 kOhm IF load, which every
        bench carries.
-     - ``chain`` with the IF load. The model bench is still to come.
+     - ``chain`` with the IF load. ``model`` measures each block's gain with
+       its next stage attached (row model_gain).
    * - The wake bench would read a bias current from a switched-off branch
      - The off half of the LO buffer carries tens of nA, so a 2 % tail error
        moves it by 6 %.
@@ -140,15 +143,20 @@ that now covers it.
      - With only a flat core, block parameters would be node ratios inside
        one chain run, and the model could not miss.
      - high
-     - The drawn leaves stay listed one by one, so the model bench of the
-       next release can simulate each block alone, loaded by its next stage.
-     - Not run yet: the model bench is still to come (pending list).
+     - The drawn leaves stay listed one by one, and the model bench
+       simulates each block alone, loaded by its next stage, then runs a chain
+       of its own to compare with.
+     - ``model`` at every corner (row model_gain), see the note Real-number
+       model.
    * - A model-moving fault that nothing simulates
      - A patch to a drawn leaf's schematic moves no figure once the leaf is
        simulated from its layout.
      - high
-     - That fault will be planted in a part simulated from its source.
-     - Not run yet: it waits for the model (pending list).
+     - The fault is planted in the reference, which is simulated from its
+       schematic: the LNA's bias mirror entered per finger, four times too
+       wide. It moves the model's compression point below the row
+       input_compression at tt (-26.9 dBm) and ss_cold (-27.9 dBm).
+     - ``lna_mirror_per_finger`` in ``signoff/kotrx.toml``.
    * - A layout fault too small to catch
      - An RF route over grounded metal adds about 27 fF and moves S11 at
        ss_cold by under 1 dB, so no row would fail.

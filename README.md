@@ -22,20 +22,27 @@ of the Q = 5 gate coil counted as part of the 50 ohm.
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) gives the electrical characteristics, the
+wake-up timing, the area and the curves. The table below is the sign-off, row by
+row.
+
 The LNA, balun and mixer are drawn, and every bench simulates them from their
 extracted layouts (Magic, capacitance only). The reference, LO buffer, control
 buffers and sequencer are not drawn and stay schematics, so `signoff` labels
 every row whose bench holds them "on the schematic"; only the stability row,
 whose bench holds the LNA alone, is wholly extracted.
 
-Extracted figures come from the sign-off run (`signoff run signoff/kotrx.toml`)
-on commit cc87827 on 2026-12-23. The schematic column repeats each row at its
-worst extracted corner from `signoff sim signoff/kotrx.toml BENCH --corner CORNER
---schematic` on the same commit. Active power away from tt is not judged and
-comes from the chain runs of the same sign-off run. There is no model yet. Rows
-marked own are the project's, the others are the specification's.
+Figures come from the sign-off run (`signoff run signoff/kotrx.toml`) on commit
+e9f0004 on 2026-12-23. The model rows come from the real-number model with its
+parameters from block runs at the corner (note Real-number model in `doc/`), and
+the sequencer rows from Icarus and the OpenROAD flow, which have no corner. The
+schematic column repeats each analog row at its worst extracted corner from
+`signoff sim signoff/kotrx.toml BENCH --corner CORNER --schematic` on commit
+cc87827, whose circuits are the same. Active power away from tt is not judged
+and comes from the chain runs of the same sign-off run. Rows marked own are the
+project's, the others are the specification's.
 
-| Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner | State |
+| Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner (cc87827) | State |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | chain.gain_db | >= 18 dB, tt | 25.44 | | | | 25.81 | met |
 | gain | chain.gain_db | >= 18 dB | 25.44 | 24.51 | 22.86 | 25.44 | 24.16 (ss_hot) | met |
@@ -43,26 +50,42 @@ marked own are the project's, the others are the specification's.
 | noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.33 | 7.82 | 8.22 | 5.29 | 7.67 (ss_hot) | met |
 | s11 | s11.s11_max_db | <= -9 dB | -17.56 | -12.11 | -12.63 | -15.79 | -15.44 (ss_cold) | met |
 | iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -14.05 | -13.38 | -12.52 | | -13.76 (tt) | met |
-| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -45.94 | -43.58 | -45.54 | -48.00 | -48.37 (ss_cold) | met |
+| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -45.96 | -43.50 | -45.91 | -48.18 | -48.37 (ss_cold) | met |
 | wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | | met |
-| wake_bias | wake.bias_error_pct | <= 2 % | 0.0080 | 0.0074 | 0.0047 | 0.0059 | 0.0012 (ff_hot) | met |
-| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00009 | 0.00007 | 0.00012 | 0.0003 | 0.00004 (ff_hot) | met |
+| wake_bias | wake.bias_error_pct | <= 2 % | 0.0046 | 0.0065 | 0.0057 | 0.0030 | 0.0012 (ff_hot) | met |
+| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00019 | 0.000005 | 0.00006 | 0.00025 | 0.00004 (ff_hot) | met |
 | sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.363 | 0.325 | met |
 | startup | startup.iref_min_ua | >= 5 uA | 20.26 | 12.38 | 18.75 | 32.08 | reference only, not drawn | met |
 | stability | stability.mu_min | >= 1 | 1.074 | 1.086 | 1.090 | 1.064 | 1.071 (ff_hot) | met |
-| model_gain | model.gain_error_db | <= 1 dB | | | | | | pending, no model yet |
-| sequencer_bench, _setup, _hold, _route | seq, flow | | | | | | | pending, no bench or flow yet |
-| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 73.1 | 62.7 | 60.4 | 87.6 | 65.2 (ss_hot) | met |
+| model_gain | model.gain_error_db | <= 1 dB | 0.078 | 0.078 | 0.077 | 0.087 | | met |
+| sequencer_bench | seq.failures | 0 | 0 | | | | | met |
+| sequencer_setup | flow.setup_slack_ns, slow corner | >= 0 ns | 4.34 | | | | | met |
+| sequencer_hold | flow.hold_slack_ns, fast corner | >= 0 ns | 0.158 | | | | | met |
+| sequencer_route | flow.violations | 0 | 0 | | | | | met |
+| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 73.0 | 62.7 | 60.4 | 87.6 | 65.2 (ss_hot) | met |
 | quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.781 | 0.532 | 0.616 | 1.018 | 0.528 (ss_cold) | met |
+| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.25 | -24.19 | -22.52 | -24.71 | | met |
 | power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.33 | 0.30 | 0.50 | 0.73 | 0.55 (ff_hot) | met |
 | sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (ff_hot) | met |
+
+The model's gain against the transistor chain that the model bench runs itself:
+
+| Corner | Chain (extracted) | Model | Error |
+|---|---|---|---|
+| tt | 25.44 dB | 25.52 dB | 0.078 dB |
+| ss_cold | 24.51 dB | 24.59 dB | 0.078 dB |
+| ss_hot | 22.86 dB | 22.94 dB | 0.077 dB |
+| ff_hot | 25.44 dB | 25.53 dB | 0.087 dB |
 
 The LNA's Cex and tank MIM are tuned for the extracted parasitics, which is why
 the schematic's S11 is worst at ff_hot (-12.43 dB) while the extracted one is
 worst at ss_cold. The six crossing corners outside the lock are recorded in the
 note Crossings, and the supply rejection over 100 seeds in the note Supply
 rejection over 100 seeds (both in `doc/`). The latter misses our own design
-target of -46 dB at ss_cold, which stays on the pending list.
+target of -46 dB at ss_cold, which stays on the pending list. The supply
+rejection samples differ slightly from those of cc87827 because the redrawn
+schematics list their devices in another order, so each seed draws its mismatch
+onto other devices.
 
 ### The drawn core
 
