@@ -89,3 +89,13 @@ layout-png: layout
 	signoff extract signoff/kotrx_core.toml kotrx_core
 	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/kotrx_core.gds \
 	  -rd png=doc/kotrx_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# DATASHEET PLOTS
+# Draws doc/datasheet_*.png from the sign-off run in PLOTS_RUN (not part of CI). The
+# footnote of each plot carries PLOTS_NOTE, which should name the run and its commit.
+PLOTS_RUN ?= build/signoff/kotrx/spec
+PLOTS_NOTE ?=
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 -c 'import matplotlib' 2>/dev/null || python3 -m pip install matplotlib
+	python3 scripts/datasheet_plots.py $(PLOTS_RUN) --note "$(PLOTS_NOTE)"
