@@ -15,6 +15,8 @@ from matplotlib import ticker  # noqa: E402
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_hot": "tab:orange"}
 BAND_GHZ = (2.402, 2.480)
+CHAIN_GHZ = 2.44                            # RF tone of the chain bench
+IF_TICKS_MHZ = (1, 2, 5, 10, 20, 50, 100, 200, 500, 1000)
 S11_LIMIT_DB = -9
 WAKE_COLUMNS = ("time", "en_v", "ready_v", "drop_ref", "drop_lna", "drop_balun_cg",
                 "drop_balun_cs", "drop_mixer", "drop_lobuf", "cm")
@@ -175,8 +177,12 @@ def gain_band(folders, note):
     for corner, folder in folders.items():
         table = read_table(folder / "band.csv", ("rf_hz", "gain_db"), ",")
         covers(table, folder / "band.csv", BAND_GHZ[0] * 1e9, BAND_GHZ[1] * 1e9)
+        chain = read_log(folder / "command.log", ("chain_gain_db",))["chain_gain_db"]
         frequencies = [value / 1e9 for value in table["rf_hz"]]
         axes.plot(frequencies, table["gain_db"], marker="o", markersize=3, color=COLOURS[corner], label=corner)
+        axes.plot([CHAIN_GHZ], [chain], marker="s", markersize=6, markerfacecolor="none", color=COLOURS[corner])
+    axes.plot([], [], marker="s", markerfacecolor="none", linestyle="none", color="gray",
+              label="transistor-level chain")
     axes.set_xlim(*BAND_GHZ)
     axes.set_xlabel("RF frequency (GHz)", fontsize=9)
     axes.set_ylabel("conversion voltage gain (dB)", fontsize=9)
@@ -239,14 +245,18 @@ def compression(folders, note):
 
 def if_response(folders, note):
     figure, (axes,) = new_figure("IF response (model)", MODEL, note)
+    span = []
     for corner, folder in folders.items():
         table = read_table(folder / "if_response.csv", ("if_hz", "gain_db"), ",")
         bandwidth = read_log(folder / "command.log", ("if_bw_mhz",))["if_bw_mhz"]
         frequencies = [value / 1e6 for value in table["if_hz"]]
+        span += [frequencies[0], frequencies[-1]]
         axes.semilogx(frequencies, table["gain_db"], marker="o", markersize=3, color=COLOURS[corner],
                       label=f"{corner}, -3 dB at {bandwidth:.0f} MHz")
         axes.plot([bandwidth], [table["gain_db"][0] - 3], marker="x", markersize=6, color=COLOURS[corner])
+    axes.set_xticks([tick for tick in IF_TICKS_MHZ if min(span) <= tick <= max(span)])
     axes.xaxis.set_major_formatter(ticker.FuncFormatter(lambda value, position: f"{value:g}"))
+    axes.xaxis.set_minor_formatter(ticker.NullFormatter())
     axes.set_xlabel("IF frequency (MHz)", fontsize=9)
     axes.set_ylabel("conversion voltage gain (dB)", fontsize=9)
     axes.legend(fontsize=8, loc="best")
