@@ -4,6 +4,7 @@
 import argparse
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -28,6 +29,7 @@ WAKE_SPAN_US = (1.6, 5.0)
 SIZE_IN = (6.4, 4.0)                        # 640 x 400 px at 100 dpi
 DPI = 100
 MAX_BYTES = 80_000
+FOOTNOTE_CHARACTERS = 125
 
 TRANSISTOR = "Transistor level: LNA, balun and mixer from their extracted layouts (Magic, C only), the rest from schematics."
 MODEL = "Real-number SystemVerilog model, parameters fitted to the transistor-level block runs at each corner."
@@ -144,8 +146,9 @@ def corner_folders(folder, corners):
 def new_figure(title, source, note, rows=1, **grid):
     figure, axes = plt.subplots(rows, 1, figsize=SIZE_IN, dpi=DPI, sharex=True, squeeze=False, **grid)
     figure.suptitle(title, fontsize=11)
-    footnote = f"{source}\n{note}" if note else source
-    figure.text(0.01, 0.01, footnote, fontsize=6.5, color="dimgray", ha="left", va="bottom")
+    lines = textwrap.wrap(source, FOOTNOTE_CHARACTERS) + textwrap.wrap(note, FOOTNOTE_CHARACTERS)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=6.5, color="dimgray", ha="left", va="bottom")
+    figure.footnote_lines = len(lines)
     return figure, [row[0] for row in axes]
 
 
@@ -154,7 +157,7 @@ def save(figures, out):
     drafts = []
     for name, figure in figures.items():
         draft = out / f".{name}.draft"
-        figure.tight_layout(rect=(0, 0.07, 1, 1))
+        figure.tight_layout(rect=(0, 0.01 + 0.027 * figure.footnote_lines, 1, 1))
         # Software metadata is dropped so that the committed PNGs carry no header.
         figure.savefig(draft, format="png", dpi=DPI, metadata={"Software": None})
         plt.close(figure)
@@ -281,7 +284,7 @@ def wake(folder, note):
         rows=3, gridspec_kw={"height_ratios": (1, 2, 1)})
     logic.plot(microseconds, table["en_v"], color="tab:blue", linewidth=3, alpha=0.4, label="en")
     logic.plot(microseconds, table["ready_v"], color="tab:green", linewidth=1, label="ready")
-    logic.set_ylabel("V", fontsize=9)
+    logic.set_ylabel("logic (V)", fontsize=9)
     logic.legend(fontsize=7, loc="center right")
 
     for column, block in BLOCKS.items():
@@ -289,7 +292,7 @@ def wake(folder, note):
         if abs(final) < 1e-6:
             raise PlotError(f"{path}: {column} settles at {final:.3g} V, too small to scale")
         currents.plot(microseconds, [value / final for value in table[column]], linewidth=1, label=block)
-    currents.set_ylabel("bias / final", fontsize=9)
+    currents.set_ylabel("current / final", fontsize=9)
     currents.legend(fontsize=7, ncol=2, loc="center right")
 
     common.plot(microseconds, table["cm"], color="tab:purple")
