@@ -134,6 +134,9 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | `make psrr-seeds` | supply rejection over 100 mismatch seeds at tt and ss_cold |
 | `make layout` | the drawn cells, into `build/layout` |
 | `make layout-png` | the layout picture in `doc/` |
+| `make seq`, `make flow` | the sequencer's bench and its OpenROAD flow by hand, into `build/seq` and `build/flow` |
+| `make schematic-compare` | the leaves' netlists against an earlier revision, by netgen and by text (note Schematics) |
+| `make datasheet-plots` | the datasheet's plots from a sign-off run folder (needs matplotlib) |
 
 ## Ports
 
@@ -157,9 +160,13 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | `xschem/` | the five leaf cells as xschem schematics, netlisted by make into `build/` |
 | `spice/` | hand-written levels above the leaves: kotrx_core, kotrx_analog, kotrx, the coil model and the coil values |
 | `rtl/`, `synth/` | the sequencer and its Yosys script; `scripts/cells2spice.py` writes its gate netlist as SPICE |
+| `tb/` | the sequencer's self-checking bench around the model, its reset test and `run_seq`, the command bench that runs both on the RTL and the gates |
+| `flow/` | the stock OpenROAD flow for the sequencer (sky130hd): its configuration, constraints and `run`, the command bench that prints slack and violations |
+| `model/` | the real-number SystemVerilog model of the macro |
+| `benches/model/` | the model bench: block decks, the model's harness and `run.py`, which fits the parameters, runs the model and the chain |
 | `benches/` | the sign-off benches (plain ngspice decks) and `measure.py`, which turns their output into gain, IIP3 and noise figure |
 | `benches/blocks/` | block benches for design work, run by `scripts/blockrun DECK CORNER` |
 | `signoff/` | the two configurations (the whole macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
 | `layout/` | one Magic script per drawn cell on the kit's device generators, and `kotrx_core.tcl`, which places and wires them |
-| `tests/` | tests of `measure.py` (inputs in `tests/cases/`) and the planted faults |
-| `doc/` | design review, design notes, input match, crossings, supply rejection over 100 seeds, and the layout picture |
+| `tests/` | tests of `measure.py` and of the model bench's fits (inputs in `tests/cases/`) and the planted faults |
+| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, and the layout picture |

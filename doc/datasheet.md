@@ -150,7 +150,7 @@ up slowly through their own diodes (6.6 uA after 0.2 us at tt), which adds about
 
 The core holds the LNA, balun and mixer. The reference, LO buffer, control
 buffers and sequencer are not drawn yet, and the coils and Cdc are outside the
-core. Sizes are from `signoff run signoff/kotrx_core.toml`, which passes DRC and
+core. Sizes are from `signoff run signoff/kotrx_core.toml` on commit e9f0004, which passes DRC and
 LVS on the four cells.
 
 ![Drawn core](kotrx_core_layout.png)
