@@ -118,6 +118,16 @@ def iip3_dbm(path, emf, base, start):
     return min(lower, upper)
 
 
+def block_noise(densities, block):
+    """Squared output noise densities of the devices whose names hold block."""
+    entries = {name: value for name, value in densities.items()
+               if re.match(r"onoise[._]", name) and name != "onoise_spectrum"}
+    # ngspice lists a device's total and then its parts (NAME.id, NAME_thermal), so keep the totals
+    totals = {name: value for name, value in entries.items()
+              if not any(name.startswith(other) and name[len(other)] in "._" for other in entries if other != name)}
+    return [value ** 2 for name, value in totals.items() if f".{block}." in name]
+
+
 def nf_dsb_db(path, source, block, folding):
     """DSB noise figure from per-device output noise densities at one frequency.
 
@@ -127,12 +137,7 @@ def nf_dsb_db(path, source, block, folding):
     own = densities.get(f"onoise_{source}", densities.get(f"onoise.{source}"))
     if total is None or own is None:
         raise MeasureError(f"{path}: onoise_spectrum or onoise_{source} is missing")
-    entries = {name: value for name, value in densities.items()
-               if re.match(r"onoise[._]", name) and name != "onoise_spectrum"}
-    # ngspice lists a device's total and then its parts (NAME.id, NAME_thermal), so keep the totals
-    totals = {name: value for name, value in entries.items()
-              if not any(name.startswith(other) and name[len(other)] in "._" for other in entries if other != name)}
-    folded = [value ** 2 for name, value in totals.items() if f".{block}." in name]
+    folded = block_noise(densities, block)
     if not folded:
         raise MeasureError(f"{path}: no device of {block} to fold")
     mixer = sum(folded)

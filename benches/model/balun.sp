@@ -1,6 +1,7 @@
 kotrx model: balun driven at lna_out, loaded by the mixer with the quad at a DC state
 .include kit.spice
 .include supply.spice
+xbias vdda 0 0 ib_lna ib_balun ib_mixer ib_lobuf kotrx_bias
 .param amp=10m
 
 * DRIVE AT LNA_OUT

@@ -1,15 +1,13 @@
 kotrx model: LNA from the 50 ohm port, loaded by the balun
 .include kit.spice
 .include supply.spice
+xbias vdda 0 0 ib_lna ib_balun ib_mixer ib_lobuf kotrx_bias
 .param emf=6.32456m
 
 * PORT AND MATCH
 vrf rf_s 0 dc 0 ac 1 sin(0 {emf} 2.44e9)
 rrf rf_s rf_in 50
-xcdc rf_in rf_cdc sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=4
-xlg rf_cdc rf_gate kotrx_coil l={lg_coil}
-xls rf_source 0 kotrx_coil l={ls_coil}
-xld vdda lna_out kotrx_coil l={ld_coil}
+.include match.spice
 cw_rf_gate rf_gate 0 20f
 cw_lna_out lna_out 0 30f
 

@@ -1,6 +1,7 @@
 kotrx model: mixer with its LO buffer, driven differentially at the balun outputs
 .include kit.spice
 .include supply.spice
+xbias vdda 0 0 ib_lna ib_balun ib_mixer ib_lobuf kotrx_bias
 .param amp=5m
 
 * RF AT THE MIXER INPUT

@@ -78,11 +78,7 @@ def noise_parts(path, block):
     total = densities.get("onoise_spectrum")
     if total is None:
         raise MeasureError(f"{path}: onoise_spectrum is missing")
-    entries = {name: value for name, value in densities.items()
-               if name.startswith("onoise") and name != "onoise_spectrum"}
-    totals = {name: value for name, value in entries.items()
-              if not any(name.startswith(other) and name[len(other)] in "._" for other in entries if other != name)}
-    own = [value ** 2 for name, value in totals.items() if f".{block}." in name]
+    own = measure.block_noise(densities, block)
     if not own:
         raise MeasureError(f"{path}: no device of {block}")
     return total ** 2, sum(own)
@@ -95,7 +91,7 @@ def compression_point(powers, gains):
     pairs = sorted(zip(powers, gains))
     target = pairs[0][1] - 1
     for (p0, g0), (p1, g1) in zip(pairs, pairs[1:]):
-        if g1 <= target < g0 or g1 <= target <= g0 and g0 != g1:
+        if g1 <= target <= g0 and g1 < g0:
             return p0 + (p1 - p0) * (g0 - target) / (g0 - g1)
     raise MeasureError(f"the gain never falls 1 dB below {pairs[0][1]:.3f} dB up to {pairs[-1][0]} dBm")
 
@@ -174,6 +170,12 @@ def decay(times, values, start, final):
     return max((last - start) / math.log(100), 1e-12)
 
 
+def write_curve(path, header, points):
+    with open(path, "w") as handle:
+        handle.write(header + "\n")
+        handle.writelines(f"{x:.6g},{y:.4f}\n" for x, y in points)
+
+
 def printed(path, names):
     found = measure.read_prints(path)
     missing = [name for name in names if name not in found]
@@ -212,7 +214,7 @@ def prepare(folder):
     kit = [f".include {header}", f".include {netlist}", *(f".include {level}" for level in levels)]
     (folder / "kit.spice").write_text("\n".join(kit) + "\n")
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    for name in ("lna.sp", "balun.sp", "mixer.sp", "wake.sp", "supply.spice"):
+    for name in ("lna.sp", "balun.sp", "mixer.sp", "wake.sp", "supply.spice", "match.spice"):
         (folder / name).write_text((HERE / name).read_text())
 
     # The chain deck and its fixture, with the cells of this corner in place of the schematics
@@ -230,7 +232,7 @@ def block_parameters(folder):
 
     # LNA
     log = spice("lna.sp", folder)
-    peak, peak_hz, low_hz, high_hz, gain = printed(
+    _, peak_hz, low_hz, high_hz, gain = printed(
         log, ["lna_peak", "lna_peak_hz", "lna_low_hz", "lna_high_hz", "lna_gain"])
     centre, quality = band_fit(peak_hz, low_hz, high_hz)
     small = tone(folder / "lna_small.txt", RF_HZ, 10)
@@ -239,10 +241,8 @@ def block_parameters(folder):
     parameters["LNA_F0_HZ"] = centre
     parameters["LNA_Q"] = quality
     parameters["LNA_IIP3_V"] = iip3_from_compression(LNA_EMF[0] / 2, small, LNA_EMF[1] / 2, large)
-    densities = measure.read_prints(folder / "lna_noise.txt")
-    if "onoise_spectrum" not in densities or "onoise_rrf" not in densities:
-        raise MeasureError("lna_noise.txt: onoise_spectrum or onoise_rrf is missing")
-    lna_total, lna_source = densities["onoise_spectrum"] ** 2, densities["onoise_rrf"] ** 2
+    lna_total, lna_source = (density ** 2 for density in
+                             printed(folder / "lna_noise.txt", ["onoise_spectrum", "onoise_rrf"]))
 
     # BALUN, WITH THE MIXER AS ITS LOAD
     log = spice("balun.sp", folder)
@@ -309,23 +309,17 @@ def model_runs(folder, parameters):
     gains = [measure.gain_db(model(f"model_p{index}.txt", emf=emf(power), stop_ns=200), emf(power), IF_HZ, 1e-7, 1)
              for index, power in enumerate(POWER_SWEEP_DBM)]
     figures["p1db_dbm"] = compression_point(POWER_SWEEP_DBM, gains)
-    with open(folder / "compression.csv", "w") as handle:
-        handle.write("input_dbm,gain_db\n")
-        handle.writelines(f"{power},{gain:.4f}\n" for power, gain in zip(POWER_SWEEP_DBM, gains))
+    write_curve(folder / "compression.csv", "input_dbm,gain_db", zip(POWER_SWEEP_DBM, gains))
 
     band = [measure.gain_db(model(f"model_band{index}.txt", emf=CHAIN_EMF, frf=rf, flo=rf - IF_HZ),
                             CHAIN_EMF, IF_HZ, 1e-7, 2) for index, rf in enumerate(BAND_HZ)]
     figures["band_gain_min_db"], figures["band_gain_max_db"] = min(band), max(band)
-    with open(folder / "band.csv", "w") as handle:
-        handle.write("rf_hz,gain_db\n")
-        handle.writelines(f"{rf:.6g},{gain:.4f}\n" for rf, gain in zip(BAND_HZ, band))
+    write_curve(folder / "band.csv", "rf_hz,gain_db", zip(BAND_HZ, band))
 
     response = [measure.gain_db(model(f"model_if{index}.txt", emf=CHAIN_EMF, flo=RF_HZ - offset),
                                 CHAIN_EMF, offset, 1e-7, round(offset * 2e-7)) for index, offset in enumerate(IF_SWEEP_HZ)]
     figures["if_bw_mhz"] = bandwidth(IF_SWEEP_HZ, response) / 1e6
-    with open(folder / "if_response.csv", "w") as handle:
-        handle.write("if_hz,gain_db\n")
-        handle.writelines(f"{offset:.6g},{gain:.4f}\n" for offset, gain in zip(IF_SWEEP_HZ, response))
+    write_curve(folder / "if_response.csv", "if_hz,gain_db", zip(IF_SWEEP_HZ, response))
 
     two_tone = model("model_two_tone.txt", emf=TWO_TONE_EMF, emf2=TWO_TONE_EMF, frf=2.44e9, frf2=2.445e9, stop_ns=350)
     figures["iip3_dbm"] = measure.iip3_dbm(two_tone, TWO_TONE_EMF, 5e6, 1.5e-7)

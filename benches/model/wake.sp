@@ -1,11 +1,6 @@
 kotrx model: every block's bias after the reference is released, LO static, IF clamped
 .include kit.spice
-
-* SUPPLY
-vsup sup 0 {vdd}
-rsup sup sup_r 0.2
-lsup sup_r vdda 1n
-xdecap vdda 0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=16
+.include supply.spice
 
 * RELEASE AT 0.1 US, FAST FOR 16 CYCLES, SLEEP AT 2.6 US
 vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 100.2n 0 2.6u 0 2.6002u {vdd})
@@ -15,10 +10,7 @@ rfast fast_s fast 50
 
 * PORT AND MATCH, QUIET
 rrf 0 rf_in 50
-xcdc rf_in rf_cdc sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1 m=4
-xlg rf_cdc rf_gate kotrx_coil l={lg_coil}
-xls rf_source 0 kotrx_coil l={ls_coil}
-xld vdda lna_out kotrx_coil l={ld_coil}
+.include match.spice
 
 * LO STATIC AT EQUAL LEVELS
 vlo lo_s 0 1.1
