@@ -112,6 +112,9 @@ the row fails at tt and ss_cold. The LNA's gain at 2.44 GHz rose from
 Limits of the model
 -------------------
 
+The figures below come from the sign-off run on commit e9f0004: its model bench
+block runs (extracted LNA, balun and mixer) and its iip3 bench.
+
 - The LNA expands rather than compresses at the large drive at every corner
   (its gain rises by about 1.8 dB at -16 dBm at tt), so it has no finite IIP3
   and is modelled as linear. The balun and mixer set the model's compression.
