@@ -51,7 +51,7 @@ proc box_at {layer x y half_x half_y} {
         [expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
-proc via1 {x y} {
+proc via1_tall {x y} {
     box_at metal1 $x $y 0.13 0.19
     box_at metal2 $x $y 0.13 0.19
     box_at via1 $x $y 0.13 0.13
@@ -64,13 +64,13 @@ proc via1_flat {x y} {
     box_at via1 $x $y 0.13 0.13
 }
 
-proc via2 {x y} {
+proc via2_wide {x y} {
     box_at metal2 $x $y 0.2 0.2
     box_at metal3 $x $y 0.2 0.2
     box_at via2 $x $y 0.14 0.14
 }
 
-proc via3 {x y} {
+proc via3_wide {x y} {
     box_at metal3 $x $y 0.2 0.2
     box_at metal4 $x $y 0.2 0.2
     box_at via3 $x $y 0.16 0.16
@@ -79,15 +79,15 @@ proc via3 {x y} {
 # Metal3 landing in a gap between MIMs, from a met4 plate link down to met2.
 proc island {x y} {
     box_at metal3 $x $y 0.3 0.25
-    via3 $x $y
-    via2 $x $y
+    via3_wide $x $y
+    via2_wide $x $y
 }
 
 # Wires of a given half width, horizontal or vertical.
-proc hwire {layer x1 x2 y {half 0.2}} {
+proc hbar {layer x1 x2 y {half 0.2}} {
     area $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
-proc vwire {layer x y1 y2 {half 0.2}} {
+proc vbar {layer x y1 y2 {half 0.2}} {
     area $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
@@ -99,14 +99,14 @@ proc rf_nfet {name x y even_end odd_end {flip 0}} {
     for {set i 0} {$i <= 24} {incr i} {
         set column [expr {$x - 5.76 + 0.48 * $i}]
         set end [expr {$i % 2 ? $odd_end : $even_end}]
-        vwire metal2 $column $y $end 0.13
-        via1 $column $y
-        via1 $column $end
+        vbar metal2 $column $y $end 0.13
+        via1_tall $column $y
+        via1_tall $column $end
     }
     set link [expr {$x - 7.22}]
     area metal1 [expr {$link - 0.175}] [expr {$y + 0.41}] [expr {$x + 5.665}] [expr {$y + 0.64}]
     area metal1 [expr {$link - 0.175}] [expr {$y - 0.64}] [expr {$x + 5.665}] [expr {$y - 0.41}]
-    vwire metal1 $link [expr {$y - 0.64}] [expr {$y + 0.64}] 0.175
+    vbar metal1 $link [expr {$y - 0.64}] [expr {$y + 0.64}] 0.175
 }
 
 # Four degeneration strips in one guard ring, their end contacts joined on met1.
@@ -130,13 +130,13 @@ proc mirror_pfet {name x y drain_via} {
     place pfet_01v8 $name $x $y [concat $::size(mirror) viagt 100]
     for {set i 0} {$i <= 8} {incr i} {
         set column [expr {$x - 3.16 + 0.79 * $i}]
-        via1 $column $y
+        via1_tall $column $y
         if {$i % 2} {
-            vwire metal2 $column $y 69.2 0.13
-            if {$drain_via} { via1 $column 69.2 }
+            vbar metal2 $column $y 69.2 0.13
+            if {$drain_via} { via1_tall $column 69.2 }
         } else {
-            vwire metal2 $column $y 78.5 0.13
-            via1 $column 78.5
+            vbar metal2 $column $y 78.5 0.13
+            via1_tall $column 78.5
         }
     }
 }
@@ -164,21 +164,21 @@ area metal1 54.84 4.5 79.16 8.5
 
 # OUTPUTS
 area metal1 69 50.6 81.3 51.4
-via1 81 51
+via1_tall 81 51
 pin outp metal2 80 50 82 52
 area metal1 69 28.6 81.3 29.4
-via1 81 29
+via1_tall 81 29
 pin outn metal2 80 28 82 30
 
 # LOAD SUPPLY
-vwire metal2 75.5 78.5 40
-via1 75.5 78.5
-via1 75.5 40
+vbar metal2 75.5 78.5 40
+via1_tall 75.5 78.5
+via1_tall 75.5 40
 area metal1 64.2 37 69.8 43.9
 area metal1 69.8 39.6 75.8 40.4
 
 # The feed is continued below the centre line so that outn crosses it exactly as outp does.
-vwire metal2 75.5 40 21.5
+vbar metal2 75.5 40 21.5
 
 # SINK
 degen_bank R2 40.5 62.035
@@ -186,13 +186,13 @@ rf_nfet M2 40.5 72.2 67.8 74.5
 
 # sink return to vss
 area metal1 52.66 55.26 53.5 57.305
-vwire metal1 53 3.5 57.3 0.5
+vbar metal1 53 3.5 57.3 0.5
 
 # NODE X
 area metal1 34.5 74 74 75
 area metal1 60 72 74 74.5
-via2 51.36 74.5
-via1 51.36 74.5
+via2_wide 51.36 74.5
+via1_tall 51.36 74.5
 
 # BIAS MIRROR
 mirror_pfet M7 7 72.9 0
@@ -200,12 +200,12 @@ mirror_pfet M6 14.99 72.9 1
 area metal1 3.4 75.7 18.59 77
 
 # common gate bar, diode tap on M6
-hwire metal1 3.4 18.4 70.58 0.125
+hbar metal1 3.4 18.4 70.58 0.125
 via1_flat 17.36 70.58
 
 # drain buses, pb on met1 and ng on met2
-hwire metal1 12.4 17.37 69.2 0.25
-hwire metal2 4.5 10 69.2
+hbar metal1 12.4 17.37 69.2 0.25
+hbar metal2 4.5 10 69.2
 
 # REPLICA
 place res_high_po_0p69 R8 3.6 33.35 $size(rep_res)
@@ -215,11 +215,11 @@ area metal1 3.3 58 6.3 59.5
 area metal1 3.3 4.5 3.9 7.5
 
 # M8 source to R7, drain and gate to ng
-via1 5.78 46.6
-vwire metal2 5.78 46.6 50.2 0.13
-via1 5.78 50.2
-via1 6.22 46.6
-hwire metal2 6.09 10 46.6 0.15
+via1_tall 5.78 46.6
+vbar metal2 5.78 46.6 50.2 0.13
+via1_tall 5.78 50.2
+via1_tall 6.22 46.6
+hbar metal2 6.09 10 46.6 0.15
 area metal1 6.105 46.8 6.335 47.24
 
 # REFERENCE AND MIRROR INPUT
@@ -230,18 +230,18 @@ bias_nfet M5 17 19.8
 
 # sources to the resistors, resistors to vss
 foreach x {12 17} {
-    via1 [expr {$x - 0.22}] 19.8
-    vwire metal2 [expr {$x - 0.22}] 19.8 16.3 0.13
-    via1 [expr {$x - 0.22}] 16.3
+    via1_tall [expr {$x - 0.22}] 19.8
+    vbar metal2 [expr {$x - 0.22}] 19.8 16.3 0.13
+    via1_tall [expr {$x - 0.22}] 16.3
     area metal1 [expr {$x - 0.3}] 4.5 [expr {$x + 0.3}] 7.2
 }
 
 # M1 diode, M5 drain up to pb
 area metal1 12.105 19.9 12.335 20.35
-via1 17.22 19.8
-vwire metal2 17.22 19.8 22.5 0.13
-via1 17.22 22.5
-vwire metal1 17.22 22.3 69.45 0.15
+via1_tall 17.22 19.8
+vbar metal2 17.22 19.8 22.5 0.13
+via1_tall 17.22 22.5
+vbar metal1 17.22 22.3 69.45 0.15
 
 # CS GATE BIAS
 place res_high_po_0p69 R4 30.5 19.22 $size(gate_res)
@@ -273,48 +273,48 @@ area metal4 11.6 24.8 12.4 27.34
 
 # C4 bottoms to vss
 foreach x {25.08 51.36} {
-    via2 $x 8
-    vwire metal2 $x 3.5 8
-    via1 $x 3.5
+    via2_wide $x 8
+    vbar metal2 $x 3.5 8
+    via1_tall $x 3.5
 }
 
 # NG
-via1 59.78 55.37
-hwire metal2 9.8 59.78 55.37
-vwire metal2 9.8 46.45 69.4
+via1_tall 59.78 55.37
+hbar metal2 9.8 59.78 55.37
+vbar metal2 9.8 46.45 69.4
 island 19.5 52.91
-vwire metal2 19.5 52.91 55.37
+vbar metal2 19.5 52.91 55.37
 
 # GCS
-via1 59.78 24.63
-hwire metal2 30.5 59.78 24.63
-vwire metal2 58.6 24.63 34.5
-hwire metal2 58.6 70.68 34.5
-via2 70.68 34.5
-vwire metal2 30.5 24.63 30.5
-via1 30.5 30.5
+via1_tall 59.78 24.63
+hbar metal2 30.5 59.78 24.63
+vbar metal2 58.6 24.63 34.5
+hbar metal2 58.6 70.68 34.5
+via2_wide 70.68 34.5
+vbar metal2 30.5 24.63 30.5
+via1_tall 30.5 30.5
 
 # IB
 pin ib metal2 27.4 0 28.4 2
-vwire metal2 27.9 0 20.46
-via1 27.9 20.46
+vbar metal2 27.9 0 20.46
+via1_tall 27.9 20.46
 area metal1 11.855 20.21 28.05 20.71
-hwire metal2 27.9 30.5 7.9
-via1 30.5 7.9
+hbar metal2 27.9 30.5 7.9
+via1_tall 30.5 7.9
 
 # up to the sink gate, kept clear of the R2 guard contacts
-vwire metal1 27 20.21 72.45 0.15
-hwire metal1 26.85 33.3 72.2 0.25
+vbar metal1 27 20.21 72.45 0.15
+hbar metal1 26.85 33.3 72.2 0.25
 
 # C4 top landings
 island 27.22 27.09
 island 12 27.09
-hwire metal2 12 27.22 27.09
-via1 27 27.09
+hbar metal2 12 27.22 27.09
+via1_tall 27 27.09
 
 # IN
 island 27.22 40
-hwire metal2 0 27.22 40
+hbar metal2 0 27.22 40
 pin in metal2 0 39 2 41
 
 finish kotrx_balun

@@ -25,7 +25,7 @@ proc middle {instance} {
 }
 
 # Contact row on the bottom side of a guard ring, with metal1 down to the vss strap
-proc tie {x1 x2 ring} {
+proc ring_tie {x1 x2 ring} {
     wire metal1 $x1 5 $x2 [expr {$ring + 0.2}]
     wire viali [expr {$x1 + 0.08}] $ring [expr {$x2 - 0.08}] [expr {$ring + 0.17}]
 }
@@ -87,7 +87,7 @@ set ring [expr {$y1 - 1.87}]
 wire metal1 25.9 [expr {$ring - 0.03}] 55.3 [expr {$ring + 0.2}]
 wire viali 26.0 $ring 55.2 [expr {$ring + 0.17}]
 foreach x {26.5 40.1 53.5} {
-    tie $x [expr {$x + 1}] $ring
+    ring_tie $x [expr {$x + 1}] $ring
 }
 
 # GATE AND SOURCE
@@ -109,9 +109,9 @@ wire metal1 23.2 8.1 25.2 30.4
 wire via1 23.4 28.6 25.0 30.2
 
 # BIAS: R1, M4 AND M3
-tie 56.55 57.25 5.68
-tie 60.42 60.88 5.68
-tie 62.6 63.15 5.68
+ring_tie 56.55 57.25 5.68
+ring_tie 60.42 60.88 5.68
+ring_tie 62.6 63.15 5.68
 
 # ib from the top of R1 to M4 and M3
 wire metal1 57.08 30.0 59.1 31.0
@@ -185,8 +185,8 @@ wire via2 57.9 2.3 58.4 4.7
 # TANK: R4 AND C2
 lassign [middle R4A] rx ya
 set yb [lindex [middle R4B] 1]
-tie 65.0 66.0 5.68
-tie 94.0 95.0 5.68
+ring_tie 65.0 66.0 5.68
+ring_tie 94.0 95.0 5.68
 
 # out on the inner strip ends
 for {set i 0} {$i < 5} {incr i} {
