@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures from ngspice output files: conversion gain, two-tone IIP3 and DSB noise figure."""
+"""Figures from ngspice output files: conversion gain, clamp rejection, two-tone IIP3 and DSB noise figure."""
 
 import argparse
 import math
@@ -102,6 +102,18 @@ def gain_db(path, emf, frequency, start, periods):
     return 20 * math.log10(output / (emf / 2))
 
 
+def rejection_db(open_path, clamped_path, frequency, start, periods):
+    """How far the component at frequency lies below its open level once clamped."""
+    levels = []
+    for path in (open_path, clamped_path):
+        times, values = read_wave(path)
+        level = amplitude(times, values, frequency, start, periods)
+        if level <= 0:
+            raise MeasureError(f"{path}: no component at {frequency:.4g} Hz")
+        levels.append(level)
+    return 20 * math.log10(levels[0] / levels[1])
+
+
 def iip3_dbm(path, emf, base, start):
     """Input IP3 of two equal tones, the worse of the lower and upper products.
 
@@ -156,6 +168,13 @@ def main(arguments=None):
     gain.add_argument("--start", type=float, required=True)
     gain.add_argument("--periods", type=int, default=2)
     gain.add_argument("--name", default="gain_db")
+    rejection = figures.add_parser("rejection")
+    rejection.add_argument("open")
+    rejection.add_argument("clamped")
+    rejection.add_argument("--freq", type=float, required=True)
+    rejection.add_argument("--start", type=float, required=True)
+    rejection.add_argument("--periods", type=int, default=2)
+    rejection.add_argument("--name", default="rejection_db")
     iip3 = figures.add_parser("iip3")
     iip3.add_argument("file")
     iip3.add_argument("--emf", type=float, required=True)
@@ -175,6 +194,8 @@ def main(arguments=None):
     try:
         if args.figure == "gain":
             value = gain_db(where(args.file), args.emf, args.freq, args.start, args.periods)
+        elif args.figure == "rejection":
+            value = rejection_db(where(args.open), where(args.clamped), args.freq, args.start, args.periods)
         elif args.figure == "iip3":
             value = iip3_dbm(where(args.file), args.emf, args.base, args.start)
         else:

@@ -63,6 +63,24 @@ def test_gain_command_prints_its_figure(tmp_path):
     assert name.strip() == "gain_db" and float(value) == pytest.approx(20.0, abs=0.05)
 
 
+# CLAMP REJECTION
+
+def test_rejection_known_ratio(tmp_path):
+    write_wave(tmp_path / "open.txt", [(10e6, 0.1, 0.3)], 320e-9)
+    write_wave(tmp_path / "clamped.txt", [(10e6, 0.001, -2.0), (20e6, 0.05, 0.0)], 320e-9)
+    value = measure.rejection_db(tmp_path / "open.txt", tmp_path / "clamped.txt", 10e6, 100e-9, 2)
+    assert value == pytest.approx(40.0, abs=0.1)
+
+
+def test_rejection_swapped_files_read_negative(tmp_path):
+    write_wave(tmp_path / "open.txt", [(10e6, 0.1, 0.0)], 320e-9)
+    write_wave(tmp_path / "clamped.txt", [(10e6, 0.05, 0.0)], 320e-9)
+    result = run("rejection", "clamped.txt", "open.txt", "--freq", "1e7", "--start", "1e-7", folder=tmp_path)
+    assert result.returncode == 0, result.stderr
+    name, value = result.stdout.split("=")
+    assert name.strip() == "rejection_db" and float(value) == pytest.approx(-6.02, abs=0.05)
+
+
 # TWO-TONE IIP3
 
 def two_tone(path, fundamental, lower_product, upper_product):
@@ -112,6 +130,8 @@ def test_nf_takes_the_worse_state_in_both_orders(order):
     ("gain", "wave_garbled.txt", "--emf", "1e-3", "--freq", "1e7", "--start", "0"),
     ("gain", "wave_one_column.txt", "--emf", "1e-3", "--freq", "1e7", "--start", "0"),
     ("iip3", "wave_garbled.txt", "--emf", "1e-3", "--start", "0"),
+    ("rejection", "wave_garbled.txt", "wave_one_column.txt", "--freq", "1e7", "--start", "0"),
+    ("rejection", "missing.txt", "wave_garbled.txt", "--freq", "1e7", "--start", "0"),
     ("nf", "noise_no_total.txt"),
     ("nf", "noise_no_mixer.txt"),
     ("nf", "noise_state_a.txt", "missing.txt"),
