@@ -16,9 +16,10 @@ lsup sup_r vdda 1n
 
 * CONTROL, SEQUENCER LEVELS
 vctl ctl 0 {vddd}
+vif_en if_en_s 0 {vddd}
 rbias_en ctl bias_en 50
 rfast 0 fast 50
-rif_en ctl if_en 50
+rif_en if_en_s if_en 50
 
 xdut vdda 0 rf_in lo_p lo_n if_p if_n bias_en fast if_en kotrx_analog
 

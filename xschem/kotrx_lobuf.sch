@@ -39,35 +39,42 @@ N 280 -670 280 170 {}
 C {lab_wire.sym} 280 -300 1 0 {name=l1 lab=pbias}
 T {ib copied 1:1 into the replica} -60 280 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 1 {name=MR L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 200 0 1 {name=MR L=0.15 W=2.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 200 520 230 {}
 N 520 230 520 400 {}
 N 520 -670 520 170 {}
 C {lab_wire.sym} 520 -400 1 0 {name=l2 lab=rep_d}
-T {quad replica at 20 uA} 440 280 0 0 0.25 0.25 {}
+T {quad replica: low VT like the quad,
+8.6 uA/um as its on switch} 440 280 0 0 0.25 0.25 {}
 N 420 -200 520 -200 {}
 N 520 -200 720 -200 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -140 0 0 {name=CR W=15.5 L=15.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -140 0 0 {name=CR W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 420 -200 420 -170 {}
 N 420 -110 420 400 {}
-T {loop compensation} 300 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -140 0 0 {name=CR_1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 300 -200 420 -200 {}
+N 300 -200 300 -170 {}
+N 300 -110 300 400 {}
+T {dominant pole, 3.6 pF:
+68 deg of margin at ff_hot} 160 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -700 0 1 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 760 -700 760 -730 {}
 N 760 -730 760 -800 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 0 {name=MI L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -200 0 0 {name=MI L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 760 -200 860 -200 {}
 C {lab_pin.sym} 860 -200 0 1 {name=l3 lab=vss}
 N 760 -670 760 -230 {}
 C {lab_wire.sym} 760 -450 1 0 {name=l4 lab=ref_p}
-T {loop amplifier} 620 -140 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 200 0 0 {name=MS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {loop amplifier, long
+for less loop gain} 620 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 200 0 0 {name=MS L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 760 200 760 230 {}
 N 760 230 760 400 {}
 N 760 -170 760 170 {}
 C {lab_wire.sym} 760 100 3 0 {name=l5 lab=en_s}
 C {lab_pin.sym} 720 200 0 0 {name=l6 lab=ib}
-T {off while ib is low, wide so that its drop
-leaves the loop headroom at ss_cold} 640 300 0 0 0.25 0.25 {}
+T {off while ib is low; deep in triode at 80 % ib
+at ss_cold, or ib leaks past the loop to the tail} 640 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -700 0 0 {name=MPR L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1000 -700 1000 -730 {}
 N 1000 -730 1000 -800 {}
@@ -81,27 +88,27 @@ N 1000 130 1000 400 {}
 C {lab_wire.sym} 1000 -300 1 0 {name=l8 lab=rep_g}
 N 1000 0 560 0 {}
 N 560 0 560 200 {}
-T {VGS/R, about 27 uA} 1020 160 0 0 0.25 0.25 {}
+T {VGS/R, about 20 uA} 1020 160 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP3 L=0.5 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP3 L=0.5 W=48 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1220 -700 1220 -730 {}
 N 1220 -730 1220 -800 {}
 C {lab_pin.sym} 1180 -700 0 0 {name=l9 lab=ref_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=MN0 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=MN0 L=0.3 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1220 200 1220 230 {}
 N 1220 230 1220 400 {}
 N 1220 -670 1220 170 {}
 C {lab_wire.sym} 1220 -300 1 0 {name=l10 lab=tail_g}
 N 1220 140 1300 140 {}
 N 1300 140 1300 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MT L=0.3 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MT L=0.3 W=280 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2460 200 2460 230 {}
 N 2460 230 2460 400 {}
 N 1260 200 2420 200 {}
-T {30 x MN0, 1.5 mA} 2500 250 0 0 0.25 0.25 {}
+T {3 x MPR into MN0, 47 x MN0: 2.6 mA} 2500 250 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2320 -100 0 0 {name=M1 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 1 {name=M2 L=0.15 W=30 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 -100 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 1 {name=M2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2340 -100 2460 -100 {}
 N 2580 -100 2460 -100 {}
 C {lab_wire.sym} 2460 -100 0 0 {name=l11 lab=vss}
@@ -113,9 +120,9 @@ N 2580 -70 2580 -20 {}
 N 2460 170 2460 -20 {}
 C {lab_wire.sym} 2460 60 1 0 {name=l12 lab=tail}
 T {switches fully at 0.4 V pk diff} 2320 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=0.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 -300 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=0.85 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=0.55 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -300 0 1 {name=l14 lab=vss}
 N 2340 -270 2340 -130 {}
 N 2580 -270 2580 -130 {}

@@ -51,28 +51,33 @@ C {lab_wire.sym} 520 -600 1 0 {name=l2 lab=rep_d}
 T {VGS reference at 20 uA} 440 180 0 0 0.25 0.25 {}
 N 420 -400 520 -400 {}
 N 520 -400 720 -400 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -340 0 0 {name=CR W=26 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -340 0 0 {name=CR W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 420 -400 420 -370 {}
 N 420 -310 420 300 {}
-T {loop compensation} 300 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -340 0 0 {name=CR_1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 300 -400 420 -400 {}
+N 300 -400 300 -370 {}
+N 300 -310 300 300 {}
+T {dominant pole, 3.6 pF:
+70 deg of margin at ff_hot} 160 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -900 0 1 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 760 -900 760 -930 {}
 N 760 -930 760 -1000 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 -400 0 0 {name=MI L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -400 0 0 {name=MI L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 760 -400 860 -400 {}
 C {lab_pin.sym} 860 -400 0 1 {name=l3 lab=vss}
 N 760 -870 760 -430 {}
 C {lab_wire.sym} 760 -650 1 0 {name=l4 lab=ref_p}
-T {loop amplifier, 4 um
-for phase margin} 620 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 740 100 0 0 {name=MS L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {loop amplifier, long
+for less loop gain} 620 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 740 100 0 0 {name=MS L=0.15 W=48 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 760 100 760 130 {}
 N 760 130 760 300 {}
 N 760 -370 760 70 {}
 C {lab_wire.sym} 760 -100 3 0 {name=l5 lab=en_s}
 C {lab_pin.sym} 720 100 0 0 {name=l6 lab=ib}
-T {off while ib is low, wide so that its drop
-leaves the loop headroom at ss_cold} 640 200 0 0 0.25 0.25 {}
+T {off while ib is low; deep in triode at 80 % ib
+at ss_cold, or ib leaks past the loop to the tail} 640 200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 -900 0 0 {name=MPR L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1000 -900 1000 -930 {}
 N 1000 -930 1000 -1000 {}
@@ -185,10 +190,10 @@ N 2400 70 2400 -80 {}
 N 1260 100 2360 100 {}
 T {1 mA, 20 x MN0} 2440 140 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2540 -480 0 0 {name=Q3 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2820 -480 0 1 {name=Q4 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 -480 0 0 {name=Q3 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 -480 0 1 {name=Q4 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2000 -480 2120 -480 {}
 N 2240 -480 2120 -480 {}
 C {lab_wire.sym} 2120 -480 0 0 {name=l32 lab=vss}
@@ -210,8 +215,8 @@ N 2800 -450 2800 -400 {}
 N 2560 -400 2800 -400 {}
 N 2680 -330 2680 -400 {}
 C {lab_wire.sym} 2740 -400 0 0 {name=l37 lab=cs_n}
-T {60 um keeps the common
-source up at ss_cold} 2880 -500 0 0 0.25 0.25 {}
+T {low VT and 60 um keep the common
+source above 0.5 V at every corner} 2880 -500 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RL2 W=1.41 L=4.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1980 -900 0 0 {name=l38 lab=vss}
@@ -228,30 +233,31 @@ N 2240 -510 2240 -780 {}
 N 2560 -510 2560 -660 {}
 N 2240 -780 3740 -780 {}
 N 2000 -660 3520 -660 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 -600 0 0 {name=CIF2 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3420 -600 0 0 {name=CIF2 W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 3420 -660 3420 -630 {}
 N 3420 -570 3420 300 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 -720 0 0 {name=CIF1 W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3640 -720 0 0 {name=CIF1 W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 N 3640 -780 3640 -750 {}
 N 3640 -690 3640 300 {}
 T {IF pole 83 MHz with the load} 3440 -560 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3080 -720 0 0 {name=MNC L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3080 -720 0 0 {name=MNC L=0.15 W=400 nf=80 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 3100 -720 3180 -720 {}
 C {lab_pin.sym} 3180 -720 0 1 {name=l40 lab=vss}
 N 3100 -750 3100 -780 {}
 N 3100 -690 3100 -660 {}
 C {lab_pin.sym} 3060 -720 0 0 {name=l41 lab=if_enb}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 -720 2 0 {name=MPC L=0.15 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 -720 2 0 {name=MPC L=0.35 W=600 nf=120 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 N 3380 -750 3380 -780 {}
 N 3380 -690 3380 -660 {}
 N 3380 -720 3260 -720 {}
 C {lab_pin.sym} 3260 -720 0 0 {name=l42 lab=vdda}
 C {lab_pin.sym} 3420 -720 0 1 {name=l43 lab=if_en}
-T {closed while if_en is low} 3040 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3880 -300 0 0 {name=MPI L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {closed while if_en is low; low VT because the IF
+sits mid-supply, 35 dB down at ss_cold} 3040 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3880 -300 0 0 {name=MPI L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 3900 -300 3900 -330 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3880 100 0 0 {name=MNI L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3880 100 0 0 {name=MNI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 3900 100 3900 130 {}
 N 3900 -330 3900 -1000 {}
 N 3900 130 3900 300 {}
