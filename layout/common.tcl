@@ -88,9 +88,12 @@ proc pitch {size} {
 proc mos_width {size} { expr {[dict get $size nf] * [pitch $size] + 1.67} }
 proc res_width {size} { expr {([dict get $size w] + 0.48) * ([dict get $size nx] - 1) + [dict get $size w] + 1.66} }
 
+# A transistor of type nfet, pfet, nfet_lvt or pfet_lvt.
 proc mos {type inst x y size} {
     global geo
-    device sky130_fd_pr__${type}_01v8 $inst $x $y {*}$size
+    lassign [split $type _] polarity flavor
+    set generator sky130_fd_pr__${polarity}_01v8[expr {$flavor eq "" ? "" : "_$flavor"}]
+    device $generator $inst $x $y {*}$size
     lassign [bounds $inst] x1 y1 x2 y2
     set nf [dict get $size nf]
     set l [dict get $size l]
