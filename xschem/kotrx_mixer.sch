@@ -218,13 +218,14 @@ C {lab_wire.sym} 2740 -400 0 0 {name=l37 lab=cs_n}
 T {low VT and 60 um keep the common
 source above 0.5 V at every corner} 2880 -500 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RL2 W=1.41 L=4.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RL2 W=1.41 L=3.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1980 -900 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2800 -900 0 1 {name=RL1 W=1.41 L=4.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -900 0 1 {name=RL1 W=1.41 L=3.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2820 -900 0 1 {name=l39 lab=vss}
 N 2000 -930 2000 -1000 {}
 N 2800 -930 2800 -1000 {}
-T {1.25 kohm, 0.65 V drop} 2840 -980 0 0 0.25 0.25 {}
+T {1.0 kohm, 0.53 V drop: the low-VT quad sits
+higher, so the IF keeps its headroom for IIP3} 2840 -980 0 0 0.25 0.25 {}
 N 2000 -870 2000 -660 {}
 N 2000 -660 2000 -510 {}
 N 2800 -870 2800 -780 {}
