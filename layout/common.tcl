@@ -150,6 +150,11 @@ proc gate_to {inst side y} {
     via1 $x $y
 }
 
+# Gate of a single finger device straight up on metal1 into a track at y
+proc gate_up {inst y} {
+    wire metal1 [expr {[cx $inst] - 0.13}] [gate_top $inst] [expr {[cx $inst] + 0.13}] $y
+}
+
 # An unused short gate pad is below the metal1 minimum area, so it is widened
 proc pad_fill {inst side} {
     set y [expr {$side eq "top" ? [gate_top $inst] : [gate_bottom $inst]}]
@@ -222,7 +227,9 @@ proc row_buses {y0 size nets} {
 }
 
 # One row of matched units. Each unit is {instance gate drain source} or {instance dummy};
-# drains sit on the even strips, sources on the odd ones.
+# drains sit on the even strips, sources on the odd ones. Neighbours share their guard
+# rings, so every unit of a row must have the same height: rings of different heights
+# put their contact rows out of step (licon.2).
 proc unit_row {units x0 y0 size buses gate_side {type nfet}} {
     set x $x0
     set index 0

@@ -122,9 +122,6 @@ proc pd_switch {inst x} {
     to_rail $inst 1 $vss_y
     pad_fill $inst bottom
 }
-proc gate_up {inst y} {
-    wire metal1 [expr {[cx $inst] - 0.13}] [gate_top $inst] [expr {[cx $inst] + 0.13}] $y
-}
 
 # mirror  output  switch
 foreach {inst net sw} {M9 ib_balun M17 M10 ib_mixer M18 M11 ib_lobuf M19 M8 ib_lna M16} {
