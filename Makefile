@@ -72,9 +72,9 @@ flow:
 
 # LAYOUT
 # Each script draws one cell on the kit's device generators and writes it, with the
-# generated device cells, into build/layout. The core places the three leaves.
+# generated device cells, into build/layout. The core places three of the leaves.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kotrx_lna kotrx_balun kotrx_mixer
+DRAWN := kotrx_bias kotrx_lna kotrx_balun kotrx_mixer
 layout: $(DRAWN:%=build/layout/%.mag) build/layout/kotrx_core.mag
 
 build/layout/%.mag: layout/%.tcl layout/common.tcl
@@ -82,7 +82,7 @@ build/layout/%.mag: layout/%.tcl layout/common.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "no $@" >&2; exit 1; }
 
-build/layout/kotrx_core.mag: $(DRAWN:%=build/layout/%.mag)
+build/layout/kotrx_core.mag: build/layout/kotrx_lna.mag build/layout/kotrx_balun.mag build/layout/kotrx_mixer.mag
 
 # CROSSINGS
 # Corners outside the lock, run by hand and recorded in doc/crossings.rst.
