@@ -1,6 +1,9 @@
 source layout/common.tcl
-addpath build/layout
+
+# The cell is opened before build/layout joins the search path, so that a rebuild starts
+# empty instead of drawing over the last one, whose pins may have moved.
 load kotrx_core
+addpath build/layout
 
 # FLOORPLAN
 # LNA, balun and mixer left to right in signal order, with 10 um wiring channels.
