@@ -13,7 +13,7 @@ set x_lna 0
 set x_balun 107.5
 set x_mixer 199.5
 set y_balun 3
-set width [expr {$x_mixer + 82}]
+set width [expr {$x_mixer + 112}]
 set height 89
 
 proc place {cell instance x y} {
@@ -61,10 +61,10 @@ pin fast metal2 59.55 0 60.55 2
 pin ib_lna metal2 62.0 0 63.0 2
 pin ib_balun metal2 [expr {$x_balun + 27.4}] 0 [expr {$x_balun + 28.4}] [expr {$y_balun + 2}]
 pin ib_mixer metal2 [expr {$x_mixer + 10.645}] 0 [expr {$x_mixer + 11.645}] 2
-pin if_en metal2 [expr {$x_mixer + 49.4}] 0 [expr {$x_mixer + 50.4}] 2
+pin if_en metal2 [expr {$x_mixer + 79.4}] 0 [expr {$x_mixer + 80.4}] 2
 pin if_p metal2 [expr {$width - 2}] 52 $width 54
 pin if_n metal2 [expr {$width - 2}] 32 $width 34
-pin lop metal2 [expr {$x_mixer + 35}] 84 [expr {$x_mixer + 37}] $height
-pin lon metal2 [expr {$x_mixer + 42.5}] 84 [expr {$x_mixer + 44.5}] $height
+pin lop metal2 [expr {$x_mixer + 65}] 84 [expr {$x_mixer + 67}] $height
+pin lon metal2 [expr {$x_mixer + 72.5}] 84 [expr {$x_mixer + 74.5}] $height
 
 finish kotrx_core none

@@ -1,6 +1,31 @@
 source layout/common.tcl
 load kotrx_mixer
 
+# MIM HELPERS
+# Top plate reached from the left over a via stack on its own metal3 island at x
+proc top_stack {inst x y2 y3} {
+    wire metal3 [expr {$x - 0.4}] [expr {min($y2, $y3) - 0.3}] [expr {$x + 0.4}] [expr {max($y2, $y3) + 0.3}]
+    via2 $x $y2
+    via3 $x $y3
+    wire metal4 [expr {$x - 0.4}] [expr {$y3 - 0.3}] [expr {[plate_x $inst] + 0.6}] [expr {$y3 + 0.3}]
+}
+
+# Two stacked MIMs in parallel: top plates joined on metal4, bottom plates on metal3
+proc plate_bridge {lower upper} {
+    set x [cx $lower]
+    wire metal4 [expr {$x - 7}] [expr {[g $lower y2] - 1}] [expr {$x - 5}] [expr {[g $upper y1] + 1}]
+    wire metal3 [expr {$x + 5}] [expr {[g $lower y2] - 0.2}] [expr {$x + 7}] [expr {[g $upper y1] + 0.2}]
+}
+
+# Bottom plate down to the vss strap on a metal3 tongue at x
+proc plate_to_vss {inst x} {
+    global vss_y
+    wire metal3 $x 2.3 [expr {$x + 2}] [expr {[g $inst y1] + 0.2}]
+    via2 [expr {$x + 0.5}] 2.9
+    wire metal2 [expr {$x + 0.3}] 2.7 [expr {$x + 1.7}] 3.7
+    via1 [expr {$x + 1.4}] $vss_y
+}
+
 # DEVICE SIZES
 # Per generator instance. The netlist W is w times nf, summed over the instances of a device.
 set size(quad)   {w 7.5 l 0.15 nf 4}      ;# half of Q1..Q4, quad dummies
@@ -8,29 +33,31 @@ set size(pair)   {w 8 l 0.25 nf 2}      ;# half of M1, M2, pair dummies
 set size(tail)   {w 10 l 0.5 nf 8}      ;# MT
 set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
 set size(rl)     {w 1.41 l 4.3 nx 4}    ;# dummy, RL1, RL2, dummy
-set size(cif)    {w 26 l 26}            ;# CIF1, CIF2
+set size(cif)    {w 24 l 24}            ;# CIF1, CIF2
 set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN
-set size(cr)     {w 26 l 19}            ;# CR, widened over the bias row for the loop's phase margin
+set size(cr)     {w 30 l 30}            ;# CR, CR_1
 set size(rbias)  {w 0.69 l 6}           ;# RBP, RBN
 set size(rb)     {w 0.35 l 27}
 set size(rg)     {w 0.35 l 9}
 set size(mb)     {w 2 l 1 nf 1}         ;# MB0, MB1
 set size(mr)     {w 2 l 0.15 nf 1}
-set size(mi)     {w 4 l 0.5 nf 1}
-set size(ms)     {w 8 l 0.15 nf 1}
+set size(mi)     {w 4 l 2 nf 1}
+set size(ms)     {w 8 l 0.15 nf 6}
 set size(mn0)    {w 4 l 0.5 nf 1}
 set size(mg)     {w 1.6 l 0.25 nf 1}
 set size(mpl)    {w 4 l 1 nf 1}         ;# MP0, MP1
 set size(mpw)    {w 16 l 0.5 nf 1}      ;# MP2, MPR, MP4, each half of MP3
-set size(mpi)    {w 1 l 0.15 nf 1}
-set size(mni)    {w 0.5 l 0.15 nf 1}
-set size(clamp)  {w 5 l 0.15 nf 4}      ;# MNC, MPC
+set size(mpi)    {w 4 l 0.15 nf 1}
+set size(mni)    {w 2 l 0.15 nf 1}
+set size(mnc)    {w 5 l 0.15 nf 40}     ;# half of MNC
+set size(mpc)    {w 5 l 0.35 nf 30}     ;# quarter of MPC
 
 # CELL FRAME
 # The height follows the core column, and the capacitors and RF and IF pins sit
-# symmetric about its centre line. The bias block keeps fixed coordinates.
-set width 82
-set xm 35.905                           ;# core column centre
+# symmetric about its centre line. The bias block keeps fixed coordinates, and the
+# loop capacitors take a column of their own between it and the core.
+set width 112
+set xm 65.905                           ;# core column centre
 set vss_y 3.5                           ;# via row on the vss strap
 
 # QUAD CONNECTIONS
@@ -107,13 +134,13 @@ set row1_y [expr {[g MD1 y2] + 1.4}]
 set row2_y [expr {$row1_y + [dict get $size(quad) w] + 2.1 - 0.53}]
 set row1_bus [row_buses $row1_y $size(quad) {ifn ifp cs_p cs_n}]
 set row2_bus [row_buses $row2_y $size(quad) {ifn ifp cs_p cs_n}]
-unit_row $row1 $quad_x0 $row1_y $size(quad) $row1_bus {lop top lon bottom}
-unit_row $row2 $quad_x0 $row2_y $size(quad) $row2_bus {lop bottom lon top}
+unit_row $row1 $quad_x0 $row1_y $size(quad) $row1_bus {lop top lon bottom} nfet_lvt
+unit_row $row2 $quad_x0 $row2_y $size(quad) $row2_bus {lop bottom lon top} nfet_lvt
 set quad_x2 [g QD2 x2]
-set ifn_spine 47.5
-set ifp_spine 48.3
-set enb_spine 49.1
-set en_spine 49.9
+set ifn_spine 77.5
+set ifp_spine 78.3
+set enb_spine 79.1
+set en_spine 79.9
 foreach buses [list $row1_bus $row2_bus] {
     dict for {net y} $buses {
         set x2 [dict get [dict create ifn $ifn_spine ifp $ifp_spine cs_p $quad_x2 cs_n $quad_x2] $net]
@@ -121,8 +148,8 @@ foreach buses [list $row1_bus $row2_bus] {
         if {$net in {ifn ifp}} { via1 $x2 $y }
     }
 }
-set lon_x 43.5
-set lop_x 36.0
+set lon_x 73.5
+set lop_x 66.0
 hwire metal2 $quad_x0 $lon_x [ring_bottom Q1A]
 hwire metal2 $quad_x0 $lon_x [ring_top Q1B]
 hwire metal2 $quad_x0 $quad_x2 [ring_top Q1A]
@@ -160,11 +187,11 @@ pin vdda metal1 0 [expr {$height - 3}] $width $height
 # CORE VERTICALS ON METAL3
 # net  x  bus crossings
 foreach {net x ys} [list \
-    tail 33.0 [list [pad_low RS2] [pad_low RS1]] \
-    sn   41.0 [list [pad_high RS2] [dict get $pair_bus sn]] \
-    sp   38.3 [list [pad_high RS1] [dict get $pair_bus sp]] \
-    cs_p 31.31 [list [dict get $pair_bus cs_p] [dict get $row1_bus cs_p] [dict get $row2_bus cs_p]] \
-    cs_n 32.5 [list [dict get $pair_bus cs_n] [dict get $row1_bus cs_n] [dict get $row2_bus cs_n]] \
+    tail 63.0 [list [pad_low RS2] [pad_low RS1]] \
+    sn   71.0 [list [pad_high RS2] [dict get $pair_bus sn]] \
+    sp   68.3 [list [pad_high RS1] [dict get $pair_bus sp]] \
+    cs_p 61.31 [list [dict get $pair_bus cs_p] [dict get $row1_bus cs_p] [dict get $row2_bus cs_p]] \
+    cs_n 62.5 [list [dict get $pair_bus cs_n] [dict get $row1_bus cs_n] [dict get $row2_bus cs_n]] \
     lop  $lop_x [list [ring_top Q1A] [expr {$height - 2.55}]] \
     lon  $lon_x [list [ring_bottom Q1A] [ring_top Q1B] [expr {$height - 2.55}]]] {
     vwire metal3 $x [lindex $ys 0] [lindex $ys end] 0.2
@@ -205,26 +232,33 @@ via1 3.45 [t gp]
 
 # BIAS NFETS
 # Drains leave over metal2 to a metal1 riser right of the device.
-mos nfet MB0 9.02 6.5 $size(mb)
-mos nfet MB1 12.58 6.5 $size(mb)
-mos nfet MS 16.14 6.5 $size(ms)
-mos nfet MI 18.85 6.5 $size(mi)
-mos nfet MR 21.91 6.5 $size(mr)
-mos nfet MG 25.22 6.5 $size(mg)
-mos nfet MN0 27.93 6.5 $size(mn0)
+set x 9.02
+foreach {inst key gap} {MB0 mb 0.6 MB1 mb 0.6 MS ms 0.6 MI mi 0.6 MR mr 1.2 MG mg 0.5 MN0 mn0 0} {
+    mos nfet $inst $x 6.5 $size($key)
+    set x [expr {[g $inst x2] + $gap}]
+}
 foreach inst {MB0 MB1 MS MI MR MG MN0} { tie $inst bottom $vss_y }
-foreach inst {MS MR MG} { pad_fill $inst bottom }
-foreach inst {MB0 MB1 MS MR MN0} { to_rail $inst 0 $vss_y }
+foreach inst {MR MG} { pad_fill $inst bottom }
+foreach inst {MB0 MB1 MR MN0} { to_rail $inst 0 $vss_y }
 
 set x [expr {[g MB0 x2] + 0.3}]
 jog MB0 1 $x [t ib]
 gate_bar MB0 top $x
 gate_to MB1 top [t ib]
 jog MB1 1 [expr {[g MB1 x2] + 0.3}] [t pbias]
-gate_to MS top [t ib]
-jog MS 1 [expr {[g MS x2] + 0.3}] ""
-jog MI 0 [expr {[g MS x2] + 0.3}] ""
-vwire metal1 [expr {[g MS x2] + 0.3}] [cy MI] [cy MS]
+
+# MS: vss on the even strips, en_s on a bus above the rail vias
+set en_s_y [expr {[cy MS] + 2.0}]
+set riser [expr {[g MS x2] + 0.3}]
+for {set k 0} {$k <= [g MS nf]} {incr k} {
+    if {$k % 2} { via1 [strip MS $k] $en_s_y } else { to_rail MS $k $vss_y }
+}
+hwire metal2 [strip MS 1] $riser $en_s_y 0.13
+via1 $riser $en_s_y
+gate_tie MS top
+vwire metal2 [expr {[g MS x2] - 0.265}] [ring_top MS] [t ib] 0.13
+jog MI 0 $riser ""
+vwire metal1 $riser [cy MI] $en_s_y
 jog MI 1 [expr {[g MI x2] + 0.3}] [t ref_p]
 gate_to MI top [t rep_d]
 jog MR 1 [expr {[g MR x2] + 0.3}] [t rep_d]
@@ -267,11 +301,11 @@ foreach {inst drain gate} {MP0 pbias pbias MP1 rep_d pbias MP2 ref_p ref_p MPR r
 
 # BIAS TRACKS
 foreach {net x1 x2} [list \
-    ib 12.28 17.195 \
+    ib [expr {[g MB0 x2] + 0.3}] [expr {[g MS x2] - 0.265}] \
     pbias [g MP0 x2] [expr {[g MB1 x2] + 0.3}] \
     rep_s [cx RG] [expr {[g MG x2] + 0.3}] \
     tail_g [g MP3A x2] [finger MT 0] \
-    rep_d 2.45 [expr {[g MR x2] + 0.3}] \
+    rep_d [g MP1 x2] [expr {[g MR x2] + 0.3}] \
     rep_g [cx RB] [cx MR] \
     ref_p [g MP2 x2] [expr {[g MI x2] + 0.3}] \
     rf_b [cx RBN] [expr {[g MG x1] - 0.3}] \
@@ -280,31 +314,24 @@ foreach {net x1 x2} [list \
     hwire metal2 $x1 $x2 [t $net]
 }
 
-# INPUT AND REPLICA CAPACITORS
-part cap_mim_m3_1 CR 4.5 3.4 $size(cr)
+# INPUT AND LOOP CAPACITORS
 set yc [expr {$height / 2.0}]
 part cap_mim_m3_1 CCN 4.5 [expr {$yc - 18.4}] $size(cc)
 part cap_mim_m3_1 CCP 4.5 [expr {$yc + 2.5}] $size(cc)
-
-# Top plates reached from the left over a via stack on its own metal3 island
-proc top_stack {inst y2 y3} {
-    wire metal3 2.2 [expr {min($y2, $y3) - 0.3}] 3.0 [expr {max($y2, $y3) + 0.3}]
-    via2 2.6 $y2
-    via3 2.6 $y3
-    wire metal4 2.2 [expr {$y3 - 0.3}] [expr {[plate_x $inst] + 0.6}] [expr {$y3 + 0.3}]
-}
-top_stack CR [t rep_d] 18.4
 foreach {inst name y} [list CCP rfp [expr {$yc + 8}] CCN rfn [expr {$yc - 8}]] {
     pin $name metal2 0 [expr {$y - 1}] 2 [expr {$y + 1}]
     wire metal2 0 [expr {$y - 0.4}] 2.85 [expr {$y + 0.4}]
-    top_stack $inst $y [expr {$y + 0.9}]
+    top_stack $inst 2.6 $y [expr {$y + 0.9}]
 }
 
-# Bottom plates: CR to vss, CCP to gp, CCN to gn
-wire metal3 19.0 2.3 21.0 3.6
-via2 19.5 2.9
-wire metal2 19.3 2.7 20.7 3.7
-via1 20.4 $vss_y
+# CR and CR_1 stack in parallel, 1.2 um clear of the CCN and CCP plate stubs (capm.2b)
+part cap_mim_m3_1 CR 24.3 3.4 $size(cr)
+part cap_mim_m3_1 CR_1 24.3 [expr {[g CR y2] + 2}] $size(cr)
+top_stack CR 22.7 [t rep_d] 18.4
+plate_bridge CR CR_1
+plate_to_vss CR 40.0
+
+# Bottom plates of CCP to gp, CCN to gn
 wire metal3 21.7 [expr {[t gp] - 0.45}] 22.9 [expr {[t gp] + 0.45}]
 via2 22.6 [t gp]
 set y [g CCN y2]
@@ -318,45 +345,67 @@ foreach x [list $ifn_spine $ifp_spine $enb_spine $en_spine] {
 }
 
 # CLAMP
-mos nfet MNC 51.0 6.5 $size(clamp)
-mos nfet MNI 55.5 6.5 $size(mni)
-mos pfet MPC 51.0 [expr {$top_row - [dict get $size(clamp) w] - 2.19}] $size(clamp)
-mos pfet MPI 56.0 [expr {$top_row - [dict get $size(mpi) w] - 2.19}] $size(mpi)
-foreach {inst dy} {MNC 0.95 MPC 0.6} {
-    set ifp_y [expr {[strip_low $inst] + $dy}]
-    set ifn_y [expr {$ifp_y + 2.0}]
-    for {set k 0} {$k <= 4} {incr k} {
-        via1 [strip $inst $k] [expr {$k % 2 ? $ifn_y : $ifp_y}]
+# MNC in two rows and MPC in four, abutted under the IF capacitors with their gates
+# on the shared guard rings. Alternate rows swap ifp and ifn between the even and odd
+# strips, so that both outputs carry the same diffusion.
+set clamp_x 81.0
+proc clamp_row {type inst y size even gate} {
+    global clamp_x ifp_spine ifn_spine
+    mos $type $inst $clamp_x $y $size
+    set odd [expr {$even eq "ifp" ? "ifn" : "ifp"}]
+    set bus [dict create $even [expr {[cy $inst] - 1.3}] $odd [expr {[cy $inst] + 1.3}]]
+    for {set k 0} {$k <= [g $inst nf]} {incr k} {
+        via1 [strip $inst $k] [dict get $bus [expr {$k % 2 ? $odd : $even}]]
     }
-    hwire metal2 $ifp_spine [strip $inst 4] $ifp_y
-    via1 $ifp_spine $ifp_y
-    hwire metal2 $ifn_spine [strip $inst 3] $ifn_y
-    via1 $ifn_spine $ifn_y
-}
-gate_tie MNC top
-hwire metal2 $enb_spine [expr {[g MNC x2] - 0.265}] [ring_top MNC]
-via1 $enb_spine [ring_top MNC]
-gate_tie MPC bottom
-hwire metal2 $en_spine [expr {[g MPC x2] - 0.265}] [ring_bottom MPC]
-via1 $en_spine [ring_bottom MPC]
-tie MNC bottom $vss_y
-tie MNI bottom $vss_y
-tie MPC top $vdda_y
-tie MPI top $vdda_y
+    set spine [dict create ifp $ifp_spine ifn $ifn_spine]
+    dict for {net bus_y} $bus {
+        hwire metal2 [dict get $spine $net] [strip $inst [g $inst nf]] $bus_y
+        via1 [dict get $spine $net] $bus_y
+    }
+    gate_tie $inst $gate
 
+    # The 0.35 um pfets have a gate contact at both ends of every finger, so the top
+    # bar is carried over finger 0 too, or its pad is left below the metal1 area.
+    set yt [gate_top $inst]
+    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yt - 0.115}] [finger $inst 1] [expr {$yt + 0.115}]
+}
+set y 6.5
+foreach {inst even gate} {MNC1 ifp top MNC2 ifn bottom} {
+    clamp_row nfet_lvt $inst $y $size(mnc) $even $gate
+    set y [expr {[g $inst y2] - 0.53}]
+}
+set y [expr {$top_row - 4 * ([dict get $size(mpc) w] + 2.19) + 3 * 0.53}]
+foreach {inst even gate} {MPC1 ifp top MPC2 ifn bottom MPC3 ifp top MPC4 ifn bottom} {
+    clamp_row pfet_lvt $inst $y $size(mpc) $even $gate
+    set y [expr {[g $inst y2] - 0.53}]
+}
+foreach {inst side rail} [list MNC1 bottom $vss_y MPC4 top $vdda_y] {
+    set nf [g $inst nf]
+    foreach k [list 0 [expr {$nf / 2}] $nf] { tie $inst $side $rail [strip $inst $k] }
+}
+
+# Gate inverter beside the clamp rows, its output on the MNC gate bus
+mos nfet MNI [expr {[g MNC1 x2] + 0.6}] 6.5 $size(mni)
+mos pfet MPI [g MPC4 x2] [expr {$top_row - [dict get $size(mpi) w] - 2.19}] $size(mpi)
+tie MNI bottom $vss_y
+tie MPI top $vdda_y
 pad_fill MNI bottom
 pad_fill MPI top
-jog MNI 0 $enb_spine ""
 to_rail MNI 1 $vss_y
-gate_to MNI top 14.5
-hwire metal2 $en_spine [cx MNI] 14.5
-via1 $en_spine 14.5
-jog MPI 0 $enb_spine ""
 to_rail MPI 1 $vdda_y
-set y [expr {[g MPC y1] - 1.3}]
-gate_to MPI bottom $y
-hwire metal2 $en_spine [cx MPI] $y
+set x [expr {[g MNI x1] - 0.3}]
+jog MNI 0 $x [ring_top MNC1]
+hwire metal2 $enb_spine $x [ring_top MNC1]
+via1 $enb_spine [ring_top MNC1]
+jog MPI 0 $enb_spine ""
+set y [expr {[ring_top MNC1] - 1.1}]
+gate_to MNI top $y
+hwire metal2 $en_spine [cx MNI] $y
 via1 $en_spine $y
+gate_to MPI bottom [ring_top MPC3]
+hwire metal2 $en_spine [cx MPI] [ring_top MPC3]
+hwire metal2 $en_spine [expr {[g MPC1 x2] - 0.265}] [ring_top MPC1]
+foreach inst {MPC1 MPC3} { via1 $en_spine [ring_top $inst] }
 
 wire metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
 vwire metal2 $en_spine 1 6.5 0.13
@@ -364,21 +413,15 @@ via1 $en_spine 6.5
 pin if_en metal2 [expr {$en_spine - 0.5}] 0 [expr {$en_spine + 0.5}] 2
 
 # IF CAPACITORS AND PINS
-part cap_mim_m3_1 CIF1 52.0 [expr {$yc + 1}] $size(cif)
-part cap_mim_m3_1 CIF2 52.0 [expr {$yc - 27.4}] $size(cif)
-foreach {inst spine y} [list CIF1 $ifp_spine [expr {$yc + 15.5}] CIF2 $ifn_spine [expr {$yc - 14}]] {
+part cap_mim_m3_1 CIF1 82.0 [expr {$yc + 1}] $size(cif)
+part cap_mim_m3_1 CIF2 82.0 [expr {$yc - 25.4}] $size(cif)
+foreach {inst spine y dy} [list CIF1 $ifp_spine [expr {$yc + 7}] 0.9 CIF2 $ifn_spine [expr {$yc - 7}] -0.9] {
     via1 $spine $y
-    hwire metal2 $spine 50.5 $y 0.14
-    wire metal3 50.2 [expr {$y - 0.3}] 50.8 [expr {$y + 1.2}]
-    via2 50.5 $y
-    via3 50.5 [expr {$y + 0.9}]
-    wire metal4 50.2 [expr {$y + 0.6}] 52.9 [expr {$y + 1.2}]
+    hwire metal2 $spine 80.4 $y 0.14
+    top_stack $inst 80.4 $y [expr {$y + $dy}]
 }
-wire metal3 64.0 2.5 66.0 [expr {[g CIF2 y1] + 0.2}]
-wire metal3 64.0 [expr {[g CIF2 y2] - 0.2}] 66.0 [expr {[g CIF1 y1] + 0.2}]
-via2 64.5 3.0
-wire metal2 64.3 2.7 66.2 3.8
-via1 65.8 $vss_y
+wire metal3 94.0 [expr {[g CIF2 y2] - 0.2}] 96.0 [expr {[g CIF1 y1] + 0.2}]
+plate_to_vss CIF2 94.0
 foreach {name spine y} [list ifp $ifp_spine [expr {$yc + 10}] ifn $ifn_spine [expr {$yc - 10}]] {
     via1 $spine $y
     hwire metal2 $spine [expr {$width - 1}] $y
