@@ -32,7 +32,7 @@ set size(quad)   {w 7.5 l 0.15 nf 4}      ;# half of Q1..Q4, quad dummies
 set size(pair)   {w 8 l 0.25 nf 2}      ;# half of M1, M2, pair dummies
 set size(tail)   {w 10 l 0.5 nf 8}      ;# MT
 set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
-set size(rl)     {w 1.41 l 4.3 nx 4}    ;# dummy, RL1, RL2, dummy
+set size(rl)     {w 1.41 l 3.4 nx 4}    ;# dummy, RL1, RL2, dummy
 set size(cif)    {w 24 l 24}            ;# CIF1, CIF2
 set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN
 set size(cr)     {w 30 l 30}            ;# CR, CR_1
@@ -53,10 +53,11 @@ set size(mnc)    {w 5 l 0.15 nf 40}     ;# half of MNC
 set size(mpc)    {w 5 l 0.35 nf 30}     ;# quarter of MPC
 
 # CELL FRAME
-# The height follows the core column, and the capacitors and RF and IF pins sit
+# The height is that of the core's frame, and the capacitors and RF and IF pins sit
 # symmetric about its centre line. The bias block keeps fixed coordinates, and the
 # loop capacitors take a column of their own between it and the core.
 set width 112
+set height 86
 set xm 65.905                           ;# core column centre
 set vss_y 3.5                           ;# via row on the vss strap
 
@@ -158,7 +159,7 @@ hwire metal2 $quad_x0 $quad_x2 [ring_top Q1A]
 # Strips: dummy, RL1, RL2, dummy.
 part res_high_po_1p41 RL [expr {$xm - [res_width $size(rl)] / 2}] [expr {[g QD4 y2] + 1.83}] $size(rl)
 set rl_pitch [expr {[dict get $size(rl) w] + 0.48}]
-set height [expr {ceil([g RL y2] + 3.0)}]
+if {[g RL y2] + 3.0 > $height} { error "the core column does not fit under the vdda strap" }
 set vdda_y [expr {$height - 1.5}]
 set top_row [expr {$height - 4.0}]     ;# top of the p-channel devices
 foreach j {1 2} {
