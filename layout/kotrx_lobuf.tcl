@@ -1,0 +1,337 @@
+source layout/common.tcl
+load kotrx_lobuf
+
+# DEVICE SIZES
+# Per generator instance. The netlist W is w times nf, summed over the instances of a device.
+set size(pair)  {w 5 l 0.15 nf 2}      ;# a quarter of M1 or M2, pair dummies
+set size(tail)  {w 10 l 0.3 nf 14}     ;# half of MT
+set size(rl)    {w 2.85 l 0.55 nx 4}   ;# dummy, RL2, RL1, dummy
+set size(rsh)   {w 5.73 l 0.5 nx 8}    ;# half of the sixteen RSH strips
+set size(rt)    {w 0.35 l 27}
+set size(cr)    {w 30 l 30}            ;# CR, CR_1
+set size(mr)    {w 2.3 l 0.15 nf 1}
+set size(mb)    {w 2 l 1 nf 1}         ;# MB0, MB1
+set size(ms)    {w 8 l 0.15 nf 6}
+set size(mi)    {w 4 l 2 nf 1}
+set size(mn0)   {w 6 l 0.3 nf 1}
+set size(mpl)   {w 4 l 1 nf 1}         ;# MP0, MP1
+set size(mpw)   {w 8 l 0.5 nf 2}       ;# MP2, MPR, a third of MP3, mirror dummies
+
+# CELL FRAME
+# The core column is centred on xm, and each lop part has its lon part mirrored about it.
+set width 69
+set height 67
+set xm [expr {$width / 2.0}]
+set vss_y 3.5
+set vdda_y 65.5
+set rail_y 34.0                        ;# vss rail under the bias devices
+set cap_y 34.0
+
+# HELPERS
+# Gate pads of a multi-finger device joined over its right guard ring, with a via at y
+proc gate_join {inst y} {
+    set xr [expr {[g $inst x2] - 0.265}]
+    set yt [gate_top $inst]
+    set yb [gate_bottom $inst]
+    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.13}] [expr {$yb + 0.115}]
+    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.13}] [expr {$yt + 0.115}]
+    wire metal1 [expr {$xr - 0.13}] [expr {min($yb - 0.115, $y)}] [expr {$xr + 0.13}] [expr {max($yt + 0.115, $y)}]
+    via1 $xr $y
+}
+
+proc mirror_x {x} { expr {$::width - $x} }
+
+# SUPPLY STRAPS
+pin vss metal1 0 2 $width 5
+pin vdda metal1 0 [expr {$height - 3}] $width $height
+wire metal1 0 [expr {$rail_y - 0.8}] $width [expr {$rail_y + 0.8}]
+foreach x [list 0 [expr {$width - 1.6}]] {
+    wire metal1 $x 2 [expr {$x + 1.6}] 62
+}
+
+# PAIR M1 M2
+# The row is common-centroid and maps onto itself when mirrored with M1 and M2 exchanged.
+# Drains sit on the inner strips to keep lop and lon small. lo_p on the top ring faces
+# the upper lon bus as lo_n on the bottom ring faces the lower lop bus.
+set pair_y 5.5
+set pair_x0 [expr {$xm - (10 * ([mos_width $size(pair)] - 0.53) + 0.53) / 2}]
+set yc [expr {$pair_y + 1.05 + [dict get $size(pair) w] / 2.0}]
+set bus [dict create lop [expr {$yc - 1.6}] tail $yc lon [expr {$yc + 1.6}]]
+unit_row {
+    {PD1 dummy}
+    {M2A lo_n tail lop}
+    {M1A lo_p tail lon}
+    {M1B lo_p tail lon}
+    {M2B lo_n tail lop}
+    {M1C lo_p tail lon}
+    {M2C lo_n tail lop}
+    {M2D lo_n tail lop}
+    {M1D lo_p tail lon}
+    {PD2 dummy}
+} $pair_x0 $pair_y $size(pair) $bus {lo_p top lo_n bottom}
+foreach inst {PD1 M2A M1A M1B M2B M1C M2C M2D M1D PD2} { tie $inst bottom $vss_y }
+hwire metal2 [strip M2A 1] [strip M2D 1] [dict get $bus lop]
+hwire metal2 [strip M1A 1] [strip M1D 1] [dict get $bus lon]
+set gate_y(lo_p) [ring_top M1A]
+set gate_y(lo_n) [ring_bottom M1A]
+set lo_x [expr {$xm - 9.5}]
+hwire metal2 $lo_x [expr {[g M1D x2] - 0.265}] $gate_y(lo_p)
+hwire metal2 [expr {[g M2A x2] - 0.265}] [mirror_x $lo_x] $gate_y(lo_n)
+
+# TAIL MT
+# Two halves beside the pair, joined by the tail bus through the pair's source strips
+set tail_x [expr {$pair_x0 - 0.6 - [mos_width $size(tail)]}]
+mos nfet MTA $tail_x $pair_y $size(tail)
+mos nfet MTB [mirror_x [expr {$tail_x + [mos_width $size(tail)]}]] $pair_y $size(tail)
+set tail_vss [expr {[strip_low MTA] + 0.75}]
+set tail_g_y 11.5
+foreach inst {MTA MTB} {
+    for {set k 0} {$k <= 14} {incr k} {
+        if {$k % 2} {
+            via1 [strip $inst $k] $yc
+        } else {
+            via1 [strip $inst $k] $tail_vss
+            vwire metal2 [strip $inst $k] $tail_vss $vss_y 0.13
+            via1 [strip $inst $k] $vss_y
+        }
+    }
+    gate_join $inst $tail_g_y
+    foreach k {0 7 14} { tie $inst bottom $vss_y [strip $inst $k] }
+}
+hwire metal2 [strip MTA 1] [strip MTB 13] $yc
+
+# LOADS RL1 RL2
+set rl_y [expr {[g M1A y2] + 0.5}]
+part res_high_po_2p85 RL [expr {$xm - [res_width $size(rl)] / 2}] $rl_y $size(rl)
+set rl_pitch [expr {[dict get $size(rl) w] + 0.48}]
+foreach {j side} {0 left 3 right} {
+    set x [res_x RL $j $rl_pitch 4]
+    wire metal1 [expr {$x - 1.405}] [expr {[g RL y1] + 0.9}] [expr {$x + 1.405}] [expr {[g RL y2] - 0.9}]
+    set xr [expr {$side eq "left" ? [g RL x1] + 0.265 : [g RL x2] - 0.265}]
+    mcon $xr [cy RL]
+    hwire metal1 $xr $x [cy RL] 0.145
+}
+foreach j {1 2} {
+    set x [res_x RL $j $rl_pitch 4]
+    foreach dx {-0.9 0 0.9} {
+        via1 [expr {$x + $dx}] [pad_low RL]
+        via1 [expr {$x + $dx}] [pad_high RL]
+    }
+}
+
+# LOP AND LON
+# Each runs straight up on metal3 from its pin through its drain bus to its load strip.
+set lop_x [expr {$xm - 3.75}]
+foreach {name x j} [list lop $lop_x 1 lon [mirror_x $lop_x] 2] {
+    pin $name metal2 [expr {$x - 1}] 0 [expr {$x + 1}] 2
+    vwire metal3 $x 1 [pad_low RL] 0.2
+    foreach y [list 1 [dict get $bus $name] [pad_low RL]] { via2 $x $y }
+    hwire metal2 $x [expr {[res_x RL $j $rl_pitch 4] + ($j == 1 ? 0.9 : -0.9)}] [pad_low RL] 0.16
+}
+
+# SENSE LOAD RSH
+# Two rows of eight strips, vdda on the upper pads and top on the lower ones. A metal2
+# plate over the lower row joins the top pads, and a metal1 frame joins the vdda pads.
+set rsh_x [expr {$xm - [res_width $size(rsh)] / 2}]
+part res_high_po_5p73 RSHA $rsh_x [expr {[g RL y2] + 0.63}] $size(rsh)
+part res_high_po_5p73 RSHB $rsh_x [expr {[g RSHA y2] - 0.53}] $size(rsh)
+set rsh_pitch [expr {[dict get $size(rsh) w] + 0.48}]
+wire metal2 [expr {$xm - 3}] [expr {[pad_high RL] - 0.3}] [expr {$xm + 3}] [pad_low RSHA]
+wire metal2 [g RSHA x1] [expr {[pad_low RSHA] - 0.4}] [g RSHA x2] [expr {[pad_low RSHB] + 0.4}]
+foreach inst {RSHA RSHB} {
+    for {set j 0} {$j < 8} {incr j} {
+        foreach dx {-1.8 0 1.8} { via1 [expr {[res_x $inst $j $rsh_pitch 8] + $dx}] [pad_low $inst] }
+    }
+    hwire metal1 [expr {$rsh_x - 0.8}] [mirror_x [expr {$rsh_x - 0.8}]] [pad_high $inst] 0.3
+}
+foreach x [list [expr {$rsh_x - 0.8}] [mirror_x [expr {$rsh_x - 0.8}]]] {
+    vwire metal1 $x [pad_high RSHA] [pad_high RSHB] 0.3
+}
+foreach x {12.0 20.0} {
+    tie RSHB top $rail_y $x
+    tie RSHB top $rail_y [mirror_x $x]
+}
+
+# vdda down the centre channel, under lo_p and lo_n
+wire metal2 [expr {$xm - 1.5}] [expr {[pad_high RSHB] - 0.3}] [expr {$xm + 1.5}] [expr {$vdda_y + 0.3}]
+foreach dx {-1.1 1.1} {
+    via1 [expr {$xm + $dx}] [pad_high RSHB]
+    via1 [expr {$xm + $dx}] $vdda_y
+}
+
+# REPLICA MR AND RT
+# MR sits on the bottom edge, next to the quad it copies.
+part res_high_po_0p35 RT 1.9 $pair_y $size(rt)
+mos nfet_lvt MR 7.0 $pair_y $size(mr)
+tie RT bottom $vss_y
+hwire metal1 1.6 [cx RT] [pad_high RT]
+tie MR bottom $vss_y
+pad_fill MR bottom
+to_rail MR 0 $vss_y
+
+# Verticals from the bias tracks down the left side
+set track [dict create tail_g 46.0 rep_d 47.0 rep_g 48.0 ib 49.0 pbias 50.0 ref_p 51.0]
+proc t {net} { dict get $::track $net }
+foreach {net x} {rep_g 4.3 rep_d 5.1 tail_g 5.9} { set down($net) $x }
+
+via1 [cx RT] [pad_low RT]
+hwire metal2 [cx RT] $down(rep_g) [pad_low RT]
+vwire metal2 $down(rep_g) [pad_low RT] [t rep_g]
+gate_bar MR top $down(rep_g)
+via1 $down(rep_g) [gate_top MR]
+
+set x [expr {[g MR x2] + 0.3}]
+jog MR 1 $x 10.2
+hwire metal2 $down(rep_d) $x 10.2
+vwire metal2 $down(rep_d) 10.2 [t rep_d]
+
+foreach side {left right} {
+    set x [expr {$side eq "left" ? $down(tail_g) : [mirror_x $down(tail_g)]}]
+    set inst [expr {$side eq "left" ? "MTA" : "MTB"}]
+    vwire metal2 $x $tail_g_y [t tail_g]
+    hwire metal2 $x [expr {[g $inst x2] - 0.265}] $tail_g_y
+}
+
+# BIAS NFETS
+set y 35.2
+mos nfet MB0 6.6 $y $size(mb)
+mos nfet MB1 10.46 $y $size(mb)
+mos nfet MS 14.32 $y $size(ms)
+mos nfet MI 19.77 $y $size(mi)
+mos nfet MN0 24.63 $y $size(mn0)
+foreach inst {MB0 MB1 MS MI MN0} { tie $inst bottom $rail_y }
+foreach inst {MB0 MB1 MN0} { to_rail $inst 0 $rail_y }
+pad_fill MN0 bottom
+
+set x [expr {[g MB0 x2] + 0.3}]
+jog MB0 1 $x [t ib]
+gate_bar MB0 top $x
+gate_to MB1 top [t ib]
+jog MB1 1 [expr {[g MB1 x2] + 0.3}] [t pbias]
+
+# MS: sources down to the rail, drains over to the MI source
+set ms_vss [expr {[strip_low MS] + 0.35}]
+for {set k 0} {$k <= 6} {incr k} {
+    if {$k % 2} {
+        via1 [strip MS $k] [cy MI]
+    } else {
+        via1 [strip MS $k] $ms_vss
+        vwire metal2 [strip MS $k] $ms_vss $rail_y 0.13
+        via1 [strip MS $k] $rail_y
+    }
+}
+via1 [strip MI 0] [cy MI]
+hwire metal2 [strip MS 1] [strip MI 0] [cy MI]
+gate_join MS [t ib]
+
+gate_to MI top [t rep_d]
+jog MI 1 [expr {[g MI x2] + 0.3}] [t ref_p]
+set x [expr {[g MN0 x2] + 0.3}]
+jog MN0 1 $x [t tail_g]
+gate_bar MN0 top $x
+
+# BIAS PFETS
+set top_row [expr {$height - 4.0}]
+set y [expr {$top_row - [dict get $size(mpl) w] - 2.19}]
+mos pfet MP0 2.0 $y $size(mpl)
+mos pfet MP1 [g MP0 x2] $y $size(mpl)
+foreach inst {MP0 MP1} {
+    tie $inst top $vdda_y
+    to_rail $inst 0 $vdda_y
+}
+set x [g MP0 x2]
+jog MP0 1 $x [t pbias]
+gate_bar MP0 bottom $x
+jog MP1 1 [g MP1 x2] [t rep_d]
+gate_to MP1 bottom [t pbias]
+
+# Mirror row
+set row_x [expr {[g MP1 x2] + 0.88}]
+set mirror_y [expr {$top_row - [dict get $size(mpw) w] - 2.19}]
+set mirror_bus [row_buses $mirror_y $size(mpw) {ref_p rep_g tail_g vdda}]
+unit_row {
+    {MPD1 dummy}
+    {MP3A ref_p tail_g vdda}
+    {MP2  ref_p ref_p vdda}
+    {MP3B ref_p tail_g vdda}
+    {MPR  ref_p rep_g vdda}
+    {MP3C ref_p tail_g vdda}
+    {MPD2 dummy}
+} $row_x $mirror_y $size(mpw) $mirror_bus {ref_p bottom} pfet
+
+# The well gap to MP1 is filled, as two wells this close break the n-well spacing rule.
+rect nwell [g MP1 x2] [g MP1 y1] $row_x [g MP1 y2]
+foreach inst {MPD1 MP3A MP2 MP3B MPR MP3C MPD2} { tie $inst top $vdda_y }
+foreach inst {MP3A MP2 MP3B MPR MP3C} {
+    vwire metal2 [strip $inst 1] [dict get $mirror_bus vdda] $vdda_y 0.13
+    via1 [strip $inst 1] $vdda_y
+}
+set x2 [g MPD2 x2]
+hwire metal2 [expr {[g MP3A x2] - 0.265}] [expr {$x2 + 0.2}] [ring_bottom MP3A]
+foreach {net x} [list ref_p [expr {$x2 + 0.2}] rep_g [expr {$x2 + 1.0}] tail_g [expr {$x2 + 1.8}]] {
+    set y [dict get $mirror_bus $net]
+    hwire metal2 [strip MP3A 0] $x $y
+    set leg($net) $x
+}
+vwire metal2 $leg(ref_p) [t ref_p] [dict get $mirror_bus ref_p]
+foreach net {rep_g tail_g} {
+    via1 $leg($net) [dict get $mirror_bus $net]
+    vwire metal1 $leg($net) [t $net] [dict get $mirror_bus $net]
+    via1 $leg($net) [t $net]
+}
+
+# BIAS TRACKS
+# tail_g crosses the channel on metal1, under the vdda feed.
+foreach {net x1 x2} [list \
+    tail_g $down(tail_g) $leg(tail_g) \
+    rep_d $down(rep_d) [cx MI] \
+    rep_g $down(rep_g) $leg(rep_g) \
+    ib 0 [expr {[g MS x2] - 0.265}] \
+    pbias [g MP0 x2] [expr {[g MB1 x2] + 0.3}] \
+    ref_p [expr {[g MI x2] + 0.3}] $leg(ref_p)] {
+    hwire metal2 $x1 $x2 [t $net]
+}
+set x [expr {$xm + 4.3}]
+hwire metal1 $leg(tail_g) $x [t tail_g] 0.15
+via1 $x [t tail_g]
+hwire metal2 $x [mirror_x $down(tail_g)] [t tail_g]
+pin ib metal2 0 [expr {[t ib] - 0.4}] 1.5 [expr {[t ib] + 0.4}]
+
+# LOOP CAPACITORS CR CR_1
+# CR is flipped so that both bottom-plate contact rows face outwards and the top plates
+# can be joined across the channel on metal4.
+part cap_mim_m3_1 CR 0.2 $cap_y $size(cr)
+select cell CR
+sideways
+select clear
+part cap_mim_m3_1 CR_1 [mirror_x [g CR x2]] $cap_y $size(cr)
+wire metal4 [expr {$xm - 3.5}] 48.5 [expr {$xm + 3.5}] 50.0
+
+# Bottom plates down to the vss columns, between the contact row and the capacitor
+foreach y {40.0 56.0 61.0} {
+    foreach x [list 1.24 [mirror_x 1.24]] {
+        via2 $x $y
+        via1 $x $y
+    }
+}
+
+# rep_d up to the CR top plate. The landing keeps 1.4 um below the capacitor (capm.11).
+set x $down(rep_d)
+set y [expr {$cap_y - 1.2}]
+wire metal3 [expr {$x - 0.35}] [expr {$y - 1.3}] [expr {$x + 0.35}] $y
+via2 $x [expr {$y - 0.95}]
+via3 $x [expr {$y - 0.35}]
+wire metal4 [expr {$x - 0.35}] [expr {$y - 0.7}] [expr {$x + 0.35}] [expr {$cap_y + 1.2}]
+
+# LO INPUTS
+# Down the channel between the capacitors and out to the ends of the gate buses
+set lo_y [expr {$cap_y - 1.7}]
+foreach {name xc xd} [list lo_p [expr {$xm - 0.8}] $lo_x lo_n [expr {$xm + 0.8}] [mirror_x $lo_x]] {
+    pin $name metal3 [expr {$xc - 0.4}] [expr {$height - 2}] [expr {$xc + 0.4}] $height
+    vwire metal3 $xc $lo_y $height 0.2
+    hwire metal3 $xc $xd $lo_y 0.2
+    vwire metal3 $xd $gate_y($name) $lo_y 0.2
+    via2 $xd $gate_y($name)
+}
+
+finish kotrx_lobuf
