@@ -74,7 +74,7 @@ flow:
 # Each script draws one cell on the kit's device generators and writes it, with the
 # generated device cells, into build/layout. The core places three of the leaves.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN := kotrx_bias kotrx_lna kotrx_balun kotrx_mixer
+DRAWN := kotrx_bias kotrx_lna kotrx_balun kotrx_mixer kotrx_lobuf
 layout: $(DRAWN:%=build/layout/%.mag) build/layout/kotrx_core.mag
 
 build/layout/%.mag: layout/%.tcl layout/common.tcl

@@ -203,6 +203,20 @@ proc gate_tie {inst side} {
     via1 $xr $yv
 }
 
+# The same with the via to a gate bus at any height y
+proc gate_join {inst y} {
+    set xr [expr {[g $inst x2] - 0.265}]
+    set yt [gate_top $inst]
+    set yb [gate_bottom $inst]
+    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.13}] [expr {$yb + 0.115}]
+    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.13}] [expr {$yt + 0.115}]
+    wire metal1 [expr {$xr - 0.13}] [expr {min($yb - 0.115, $y)}] [expr {$xr + 0.13}] [expr {max($yt + 0.115, $y)}]
+    via1 $xr $y
+}
+
+# Height of a net's horizontal track, from the cell's own track dictionary
+proc t {net} { global track; dict get $track $net }
+
 # Shorted dummy unit: strips and gates in one metal1 plate, tied to its outer guard ring
 proc dummy {inst outer} {
     set nf [g $inst nf]

@@ -21,7 +21,6 @@ set top_row [expr {$height - 3.5}]       ;# top of the p-channel row
 
 # Horizontal metal1 tracks between the n-channel row and the middle of the cell
 set track [dict create pd 10.6 start 11.4 nbias 12.2]
-proc t {net} { global track; dict get $track $net }
 
 pin vss metal1 0 2 $width 5
 pin vdda metal1 0 [expr {$height - 3}] $width $height

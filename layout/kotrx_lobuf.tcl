@@ -6,7 +6,7 @@ load kotrx_lobuf
 set size(pair)  {w 5 l 0.15 nf 2}      ;# a quarter of M1 or M2, pair dummies
 set size(tail)  {w 10 l 0.3 nf 14}     ;# half of MT
 set size(rl)    {w 2.85 l 0.55 nx 4}   ;# dummy, RL2, RL1, dummy
-set size(rsh)   {w 5.73 l 0.5 nx 8}    ;# half of the sixteen RSH strips
+set size(rsh)   {w 5.73 l 0.52 nx 8}   ;# half of the sixteen RSH strips
 set size(rt)    {w 0.35 l 27}
 set size(cr)    {w 30 l 30}            ;# CR, CR_1
 set size(mr)    {w 2.3 l 0.15 nf 1}
@@ -26,18 +26,6 @@ set vss_y 3.5
 set vdda_y 65.5
 set rail_y 34.0                        ;# vss rail under the bias devices
 set cap_y 34.0
-
-# HELPERS
-# Gate pads of a multi-finger device joined over its right guard ring, with a via at y
-proc gate_join {inst y} {
-    set xr [expr {[g $inst x2] - 0.265}]
-    set yt [gate_top $inst]
-    set yb [gate_bottom $inst]
-    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yb - 0.115}] [expr {$xr + 0.13}] [expr {$yb + 0.115}]
-    wire metal1 [expr {[finger $inst 0] - 0.145}] [expr {$yt - 0.115}] [expr {$xr + 0.13}] [expr {$yt + 0.115}]
-    wire metal1 [expr {$xr - 0.13}] [expr {min($yb - 0.115, $y)}] [expr {$xr + 0.13}] [expr {max($yt + 0.115, $y)}]
-    via1 $xr $y
-}
 
 proc mirror_x {x} { expr {$::width - $x} }
 
@@ -171,7 +159,6 @@ to_rail MR 0 $vss_y
 
 # Verticals from the bias tracks down the left side
 set track [dict create tail_g 46.0 rep_d 47.0 rep_g 48.0 ib 49.0 pbias 50.0 ref_p 51.0]
-proc t {net} { dict get $::track $net }
 foreach {net x} {rep_g 4.3 rep_d 5.1 tail_g 5.9} { set down($net) $x }
 
 via1 [cx RT] [pad_low RT]

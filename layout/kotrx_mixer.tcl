@@ -212,7 +212,6 @@ part res_high_po_0p69 RBP 3.9 [g RBN y2] $size(rbias)
 # Horizontal metal2 tracks of the bias loop
 set track [dict create ib 17.0 pbias 18.0 rep_s 19.0 tail_g [gate_top MT] rep_d 20.6 \
     rep_g [pad_high RB] gn [ring_bottom M1A] ref_p 43.0 gp [ring_top M1A] rf_b [g RBN y2]]
-proc t {net} { global track; dict get $track $net }
 
 foreach inst {RB RG} {
     wire metal1 [expr {[cx $inst] - 0.125}] $vss_y [expr {[cx $inst] + 0.125}] [pad_low $inst]

@@ -133,67 +133,67 @@ N 2340 -330 2340 -400 {}
 N 2580 -330 2580 -400 {}
 N 1410 -400 3510 -400 {}
 C {lab_wire.sym} 2460 -400 0 0 {name=l15 lab=top}
-C {sky130_fd_pr/res_high_po.sym} 1410 -520 0 0 {name=RSH W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1410 -520 0 0 {name=RSH W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1390 -520 0 0 {name=l16 lab=vss}
 N 1410 -800 1410 -550 {}
 N 1410 -490 1410 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 1550 -520 0 0 {name=RSH_1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1550 -520 0 0 {name=RSH_1 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1530 -520 0 0 {name=l17 lab=vss}
 N 1550 -800 1550 -550 {}
 N 1550 -490 1550 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 1690 -520 0 0 {name=RSH_2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1690 -520 0 0 {name=RSH_2 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1670 -520 0 0 {name=l18 lab=vss}
 N 1690 -800 1690 -550 {}
 N 1690 -490 1690 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 1830 -520 0 0 {name=RSH_3 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1830 -520 0 0 {name=RSH_3 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1810 -520 0 0 {name=l19 lab=vss}
 N 1830 -800 1830 -550 {}
 N 1830 -490 1830 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 1970 -520 0 0 {name=RSH_4 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1970 -520 0 0 {name=RSH_4 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1950 -520 0 0 {name=l20 lab=vss}
 N 1970 -800 1970 -550 {}
 N 1970 -490 1970 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2110 -520 0 0 {name=RSH_5 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2110 -520 0 0 {name=RSH_5 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2090 -520 0 0 {name=l21 lab=vss}
 N 2110 -800 2110 -550 {}
 N 2110 -490 2110 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2250 -520 0 0 {name=RSH_6 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2250 -520 0 0 {name=RSH_6 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2230 -520 0 0 {name=l22 lab=vss}
 N 2250 -800 2250 -550 {}
 N 2250 -490 2250 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2390 -520 0 0 {name=RSH_7 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2390 -520 0 0 {name=RSH_7 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2370 -520 0 0 {name=l23 lab=vss}
 N 2390 -800 2390 -550 {}
 N 2390 -490 2390 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2530 -520 0 0 {name=RSH_8 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2530 -520 0 0 {name=RSH_8 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2510 -520 0 0 {name=l24 lab=vss}
 N 2530 -800 2530 -550 {}
 N 2530 -490 2530 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2670 -520 0 0 {name=RSH_9 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2670 -520 0 0 {name=RSH_9 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2650 -520 0 0 {name=l25 lab=vss}
 N 2670 -800 2670 -550 {}
 N 2670 -490 2670 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2810 -520 0 0 {name=RSH_10 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2810 -520 0 0 {name=RSH_10 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2790 -520 0 0 {name=l26 lab=vss}
 N 2810 -800 2810 -550 {}
 N 2810 -490 2810 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 2950 -520 0 0 {name=RSH_11 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2950 -520 0 0 {name=RSH_11 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2930 -520 0 0 {name=l27 lab=vss}
 N 2950 -800 2950 -550 {}
 N 2950 -490 2950 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 3090 -520 0 0 {name=RSH_12 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3090 -520 0 0 {name=RSH_12 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3070 -520 0 0 {name=l28 lab=vss}
 N 3090 -800 3090 -550 {}
 N 3090 -490 3090 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 3230 -520 0 0 {name=RSH_13 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3230 -520 0 0 {name=RSH_13 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3210 -520 0 0 {name=l29 lab=vss}
 N 3230 -800 3230 -550 {}
 N 3230 -490 3230 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 3370 -520 0 0 {name=RSH_14 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3370 -520 0 0 {name=RSH_14 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3350 -520 0 0 {name=l30 lab=vss}
 N 3370 -800 3370 -550 {}
 N 3370 -490 3370 -400 {}
-C {sky130_fd_pr/res_high_po.sym} 3510 -520 0 0 {name=RSH_15 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 3510 -520 0 0 {name=RSH_15 W=5.73 L=0.52 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3490 -520 0 0 {name=l31 lab=vss}
 N 3510 -800 3510 -550 {}
 N 3510 -490 3510 -400 {}
