@@ -132,6 +132,13 @@ proc pad_high {inst} { expr {[g $inst y2] - 1.9} }
 # Left edge of a MIM top plate
 proc plate_x {inst} { expr {[g $inst x1] + 0.4} }
 
+# Two stacked MIMs in parallel: top plates joined on metal4, bottom plates on metal3
+proc plate_bridge {lower upper} {
+    set x [cx $lower]
+    wire metal4 [expr {$x - 7}] [expr {[g $lower y2] - 1}] [expr {$x - 5}] [expr {[g $upper y1] + 1}]
+    wire metal3 [expr {$x + 5}] [expr {[g $lower y2] - 0.2}] [expr {$x + 7}] [expr {[g $upper y1] + 0.2}]
+}
+
 # TERMINAL HELPERS
 # Gate pad bar on one side, stretched sideways to x
 proc gate_bar {inst side x} {

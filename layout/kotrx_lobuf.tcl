@@ -9,6 +9,7 @@ set size(rl)    {w 2.85 l 0.55 nx 4}   ;# dummy, RL2, RL1, dummy
 set size(rsh)   {w 5.73 l 0.52 nx 8}   ;# half of the sixteen RSH strips
 set size(rt)    {w 0.35 l 27}
 set size(cr)    {w 30 l 30}            ;# CR, CR_1
+set size(cr_top) {w 30 l 15}           ;# CR_2, CR_3
 set size(mr)    {w 2.3 l 0.15 nf 1}
 set size(mb)    {w 2 l 1 nf 1}         ;# MB0, MB1
 set size(ms)    {w 8 l 0.15 nf 6}
@@ -20,7 +21,8 @@ set size(mpw)   {w 8 l 0.5 nf 2}       ;# MP2, MPR, a third of MP3, mirror dummi
 # CELL FRAME
 # The core column is centred on xm, and each lop part has its lon part mirrored about it.
 set width 69
-set height 67
+set height 85
+set strap_top 67                       ;# top of the vdda strap; the extra loop capacitors sit above it
 set xm [expr {$width / 2.0}]
 set vss_y 3.5
 set vdda_y 65.5
@@ -31,7 +33,7 @@ proc mirror_x {x} { expr {$::width - $x} }
 
 # SUPPLY STRAPS
 pin vss metal1 0 2 $width 5
-pin vdda metal1 0 [expr {$height - 3}] $width $height
+pin vdda metal1 0 [expr {$strap_top - 3}] $width $strap_top
 wire metal1 0 [expr {$rail_y - 0.8}] $width [expr {$rail_y + 0.8}]
 foreach x [list 0 [expr {$width - 1.6}]] {
     wire metal1 $x 2 [expr {$x + 1.6}] 62
@@ -218,7 +220,7 @@ jog MN0 1 $x [t tail_g]
 gate_bar MN0 top $x
 
 # BIAS PFETS
-set top_row [expr {$height - 4.0}]
+set top_row [expr {$strap_top - 4.0}]
 set y [expr {$top_row - [dict get $size(mpl) w] - 2.19}]
 mos pfet MP0 2.0 $y $size(mpl)
 mos pfet MP1 [g MP0 x2] $y $size(mpl)
@@ -284,7 +286,7 @@ via1 $x [t tail_g]
 hwire metal2 $x [mirror_x $down(tail_g)] [t tail_g]
 pin ib metal2 0 [expr {[t ib] - 0.4}] 1.5 [expr {[t ib] + 0.4}]
 
-# LOOP CAPACITORS CR CR_1
+# LOOP CAPACITORS CR TO CR_3
 # CR is flipped so that both bottom-plate contact rows face outwards and the top plates
 # can be joined across the channel on metal4.
 part cap_mim_m3_1 CR 0.2 $cap_y $size(cr)
@@ -292,6 +294,16 @@ select cell CR
 sideways
 select clear
 part cap_mim_m3_1 CR_1 [mirror_x [g CR x2]] $cap_y $size(cr)
+
+# CR_2 and CR_3 stand above the vdda strap, each in parallel with the capacitor below it.
+set y [expr {[g CR y2] + 1.2}]
+part cap_mim_m3_1 CR_2 0.2 $y $size(cr_top)
+select cell CR_2
+sideways
+select clear
+part cap_mim_m3_1 CR_3 [mirror_x [g CR_2 x2]] $y $size(cr_top)
+plate_bridge CR CR_2
+plate_bridge CR_1 CR_3
 wire metal4 [expr {$xm - 3.5}] 48.5 [expr {$xm + 3.5}] 50.0
 
 # Bottom plates down to the vss columns, between the contact row and the capacitor

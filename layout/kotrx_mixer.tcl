@@ -10,13 +10,6 @@ proc top_stack {inst x y2 y3} {
     wire metal4 [expr {$x - 0.4}] [expr {$y3 - 0.3}] [expr {[plate_x $inst] + 0.6}] [expr {$y3 + 0.3}]
 }
 
-# Two stacked MIMs in parallel: top plates joined on metal4, bottom plates on metal3
-proc plate_bridge {lower upper} {
-    set x [cx $lower]
-    wire metal4 [expr {$x - 7}] [expr {[g $lower y2] - 1}] [expr {$x - 5}] [expr {[g $upper y1] + 1}]
-    wire metal3 [expr {$x + 5}] [expr {[g $lower y2] - 0.2}] [expr {$x + 7}] [expr {[g $upper y1] + 0.2}]
-}
-
 # Bottom plate down to the vss strap on a metal3 tongue at x
 proc plate_to_vss {inst x} {
     global vss_y

@@ -55,8 +55,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -140 0 0 {name=CR_1 W=30 L=30 MF=1 model=c
 N 300 -200 420 -200 {}
 N 300 -200 300 -170 {}
 N 300 -110 300 400 {}
-T {dominant pole, 3.6 pF:
-68 deg of margin at ff_hot} 160 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -380 0 0 {name=CR_2 W=30 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -380 0 0 {name=CR_3 W=30 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+N 380 -410 520 -410 {}
+N 340 -350 460 -350 {}
+C {lab_pin.sym} 340 -350 0 0 {name=l32 lab=vss}
+T {dominant pole, 5.4 pF: the extracted
+loop peaked 0.8 dB at ff_hot with 3.6 pF} 160 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -700 0 1 {name=MP2 L=0.5 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 760 -700 760 -730 {}
 N 760 -730 760 -800 {}
