@@ -96,12 +96,16 @@ psrr-seeds: all
 	signoff sim $(CONFIG) psrr --corner tt --samples 100
 	signoff sim $(CONFIG) psrr --corner ss_cold --samples 100
 
-# LAYOUT PICTURE
-# doc/kotrx_core_layout.png is committed; this target writes it again from the drawn core.
+# LAYOUT PICTURES
+# doc/*_layout.png are committed; this target writes them again from the drawn cells.
+# The core is drawn 1200 pixels wide, the two small leaves 600.
+PICTURED := kotrx_core:1200 kotrx_bias:600 kotrx_lobuf:600
 layout-png: layout
-	signoff extract signoff/kotrx_core.toml kotrx_core
-	klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/kotrx_core.gds \
-	  -rd png=doc/kotrx_core_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	signoff extract signoff/kotrx_core.toml $(foreach item,$(PICTURED),$(firstword $(subst :, ,$(item))))
+	for item in $(PICTURED); do cell=$${item%:*}; \
+	  klayout -zz -r scripts/layout_png.py -rd gds=build/extracted/$$cell.gds -rd width=$${item#*:} \
+	    -rd png=doc/$${cell}_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done
 
 # DATASHEET PLOTS
 # Draws doc/datasheet_*.png from the sign-off run in PLOTS_RUN (not part of CI). The

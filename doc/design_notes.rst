@@ -139,6 +139,53 @@ Margins before drawing
   below the 0.4 V of the plan, and the chain gain at ff_hot is given in the
   README.
 
+Reference and LO buffer drawn
+-----------------------------
+
+- **The LO swing missed 0.4 V at every corner.** The LO buffer's VGS/R tail gives
+  a swing that follows the replica's VGS, which is highest at the slow cold
+  corners, where the quad's own VGS is highest too. Every standard-VT sizing we
+  ran of the LO buffer alone into the extracted mixer (tail current, loads, pair
+  and quad width, bench ``lo_swing`` at the locked corners and the crossings)
+  that gave 0.4 V at ff_hot_lv left the quad's common source at 0.48 to 0.49 V at
+  ss_lowrc_cold. The quad and the LO buffer's replica are now low-VT devices, the
+  replica at the quad's on-switch density (8.6 uA/um, 2.3 um at 20 uA), which
+  lifts the common source by about 0.1 V. The tail went to 2.6 mA (MP3 three
+  times MPR, MT 47 times MN0), the pair to 40 um and the loads to 2.85 x 0.55 um.
+- **A low-VT quad took the IF's headroom.** With the common source 0.1 V higher,
+  the IF peaks of the two-tone run pushed the quad toward triode: IIP3 at ss_cold
+  fell from -13.6 to -15.4 dBm (``iip3`` on the schematic). The mixer loads went
+  from 1.41 x 4.3 to 1.41 x 3.4 um (0.53 V of drop at tt), which gave -13.5 dBm
+  for 0.9 dB less gain.
+- **A series switch that let ib past the loop.** At 80 % of its bias current at
+  ss_cold the 8 um switch MS sat near saturation, so ib modulated the loop
+  amplifier's source directly and the tail current's response to ib rose 13 to
+  19 dB above its DC value (``loops`` on the schematic). MS is 48 um in both
+  blocks, deep in triode at every corner.
+- **VGS/R loops with 1 to 48 degrees of margin.** Opened at the replica's gate
+  (``scripts/open_loop`` on the schematic), both loops crossed over at 130 to
+  380 MHz, above their second poles at ref_p and rep_g, with 23 to 48 degrees in
+  the mixer and 1 to 29 in the LO buffer. A loop amplifier MI of 4/2 um in each
+  block and 3.6 pF on rep_d in the mixer (two 30 um MIMs) bring the mixer's
+  crossover to 28 to 53 MHz with 71 to 78 degrees at the four corners. The LO
+  buffer first had 3.6 pF as well, which gave 68 degrees at ff_hot on the
+  schematic, but its extracted tail current still peaked 0.8 dB at 120 % of its
+  bias current there. With 5.4 pF (two more MIMs of 30 x 15 um) it crosses over at
+  22 to 39 MHz with 75 to 80 degrees, and the extracted tail shows no peaking.
+- **An IF clamp that stayed open at ss_cold.** The IF sits mid-supply, where
+  neither device of a standard-VT transmission gate has any gate drive at the
+  slow cold corner. The 20/20 um gate took 0.3 dB off at ss_cold and 12 dB at
+  tt, and even 80/80 um took 2.2 dB at ss_cold (chain and small-signal runs on
+  the schematic). The clamp is a low-VT gate of 400 um NMOS and 600 um PMOS, and
+  the IF MIMs went to 24 um to keep the IF pole.
+- **RSH strips too short to draw.** The kit's 5.73 um generator shortens a body by
+  0.16 um, so the 0.5 um sense strips failed P+ poly.1a in Magic's rules and no
+  clean body read back within 1 % of 0.5 um. They are 0.52 um long.
+- **A mixer frame that lost its supply.** The mixer's height followed the top of
+  its load strips, so the shorter loads moved its vdda strap 1 um below the core's
+  vdda bus and left a well floating in the core's LVS. The mixer's frame is fixed
+  at 86 um.
+
 Sleep current
 -------------
 
@@ -151,7 +198,9 @@ Sleep current
   C n Vt / t, and the 30:1 tail mirror of the LO buffer and the 20:1 one of the
   mixer multiply it. It carries about 2.5 pC in all and the settled sleep current
   meets its row, so it is not mended here. A pull-up on ref_p in sleep would need
-  a power-down input on both blocks, and the mixer is drawn.
+  a power-down input on both blocks, and the mixer is drawn. The LO buffer's
+  larger tail mirror (47:1 from 30:1, MP3 1.5 times wider) raises the residue
+  that the sleep row reads 4 us after sleep.
 
 Layout and extraction
 ---------------------

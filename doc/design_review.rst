@@ -165,3 +165,71 @@ that now covers it.
        mixer's layout script.
      - ``quad_cross_swapped`` in ``signoff/kotrx_core.toml``, caught by LVS
        of kotrx_mixer.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the drawn macro and the gain step was read against the
+specification, the tool notes and the project as it stood with the LNA, balun
+and mixer drawn. Findings 16 and 17 are covered by the drawn reference and LO
+buffer; the other three belong to the analog macro and the gain step, which are
+not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A one-sided compression row hides the LNA's expansion in low gain
+     - The extracted LNA's gain rises about 1.8 dB near -16 dBm. After a
+       cascode-steering step the balun and mixer no longer compress enough to
+       hide it, so the chain sits 1.5 to 2 dB above its small-signal gain at
+       -15 dBm while a P1dB row passes.
+     - high
+     - Low gain judged as gain within 1 dB of its -40 dBm value in either
+       direction up to -15 dBm, the step acting at the input device, and the
+       model carrying the expansion.
+     - Not run yet (gain step).
+   * - Planted faults that stop moving anything once their part is drawn
+     - With the reference simulated from its layout, a patch of its schematic
+       leaves input_compression at -24.25 dBm. A patch of the coils in
+       kotrx_analog no longer applies once that level loses its coils.
+     - high
+     - lna_mirror_per_finger patches the reference's layout script as well as
+       its schematic (build ``make netlist layout``). The coil fault follows the
+       coils to their own level with the analog macro.
+     - lna_mirror_per_finger in ``signoff/kotrx.toml``. The coil fault is not
+       run yet in its new place (analog macro).
+   * - Loop benches that cannot produce a phase margin
+     - The reference's positive loop never crosses 0 dB, and the VGS/R loops
+       lie inside extracted leaves that cannot be cut open. A broken-loop bench
+       would run only on the schematic, which rang at 300 MHz where the
+       extracted mixer oscillated at 185 MHz.
+     - high
+     - Each loop judged closed on the extracted leaves with trapezoidal
+       integration: the tail current's peaking to an AC current at ib and a
+       small step's overshoot for the VGS/R loops, T = 1 - 1/G and no peaking
+       for the reference, each at its bias current and 20 % either side.
+     - ``loops`` at every corner (rows mixer_loop_peaking, lobuf_loop_peaking,
+       reference_loop_gain, reference_loop_peaking) and at the crossings, see
+       the note Bias loops.
+   * - LVS of the whole macro against the wrong netlists
+     - The flow re-synthesises the sequencer and adds buffers, antenna diodes,
+       taps and decaps, so its layout cannot match the project's own synthesis
+       netlist. buf_2 and inv_2 have no well taps.
+     - high
+     - The sequencer's SPICE for LVS and the wake bench from the flow's final
+       netlist; kit tap cells beside the control cells.
+     - Not run yet (analog macro and kotrx drawn).
+   * - A gain control behind a clock that may stop, and a pull-down that draws
+       in sleep
+     - A synchronised gain_lo cannot move while clk_ref is stopped in receive,
+       and a gain_lo held high through sleep draws about 11 uA through its
+       pull-down.
+     - medium
+     - gain_lo passed through as gain_lo AND bias_en, unsynchronised.
+     - Not run yet (gain step).

@@ -1,5 +1,5 @@
-# Generated-file writer: draws doc/kotrx_core_layout.png from the core's GDS.
-# Run as: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG -rd lyp=LYP
+# Generated-file writer: draws a cell's layout picture in doc/ from its GDS.
+# Run as: klayout -zz -r scripts/layout_png.py -rd gds=GDS -rd png=PNG -rd lyp=LYP [-rd width=PIXELS]
 import pya
 
 view = pya.LayoutView()
@@ -21,7 +21,7 @@ while not layers.at_end():
     layers.next()
 
 box = view.cellview(0).layout().top_cell().dbbox()
-width = 1200
+width = int(globals().get("width", 1200))
 height = int(width * box.height() / box.width()) + 40
 view.zoom_box(box.enlarged(2, 2))
 view.save_image(png, width, height)
