@@ -28,9 +28,11 @@ ibump_lobuf 0 ib_l dc 0
 iac_lobuf 0 ib_l dc 0 ac 0
 istep_lobuf 0 ib_l dc 0 pulse(0 0.4u 300n 1n 1n 1 2)
 
-* Test current into the reference's loop, at the diode that closes it.
-ibump_bias 0 xbias.nbias dc 0
+* Test current into the reference's loop, at the diode that closes it. A current in
+* proportion to the reference's output, fed into its source resistor, scales that
+* resistor by 1 + k and so moves the reference's own current with no offset in its loop.
 iac_bias 0 xbias.nbias dc 0 ac 0
+fscale 0 xbias.rs vmeter_mixer 0
 
 * MIXER WITH ITS BALUN SOURCE AND IF LOAD
 rrf_p rfp 0 500
@@ -68,33 +70,30 @@ set bias_loop_gain = 0
 set bias_peaking_db = 0
 foreach percent 100 80 120
 
-  * A DC current into nbias moves the reference's own current, found by bisection to
-  * within 0.1 % of the percentage asked.
-  let limit = 0.5 * $nominal_mixer
-  set low = 0
-  set high = $&limit
+  * k found by bisection to within 0.1 % of the percentage asked
+  set low = -0.4
+  set high = 0
   if $percent lt 100
-    let limit = -0.5 * $nominal_mixer
-    set low = $&limit
-    set high = 0
+    set low = 0
+    set high = 0.6
   end
   let target = $percent / 100 * $nominal_mixer
   set target = $&target
-  set bump = 0
+  set scale = 0
   if $percent ne 100
     repeat 20
       let middle = ($low + $high) / 2
-      set bump = $&middle
-      alter @ibump_bias[dc] = $bump
+      set scale = $&middle
+      alter @fscale[gain] = $scale
       op
       if vmeter_mixer#branch gt $target
-        set high = $bump
+        set low = $scale
       else
-        set low = $bump
+        set high = $scale
       end
     end
   end
-  alter @ibump_bias[dc] = $bump
+  alter @fscale[gain] = $scale
   op
   let current_ua = vmeter_mixer#branch * 1e6
   set current_ua = $&current_ua
@@ -116,7 +115,7 @@ foreach percent 100 80 120
     set bias_peaking_db = $&peak
   end
 end
-alter @ibump_bias[dc] = 0
+alter @fscale[gain] = 0
 
 * VGS/R LOOPS
 * The mixer's tail current is read across its degeneration, the LO buffer's across its
