@@ -91,10 +91,10 @@ crossings: all
 
 # SUPPLY REJECTION OVER 100 SEEDS
 # Tails of the mismatch spread at typical and at the worst corner of the eight-sample
-# row, recorded in doc/supply_rejection.rst.
+# row, recorded in doc/supply_rejection.rst. Each corner keeps its own run folder.
 psrr-seeds: all
-	signoff sim $(CONFIG) psrr --corner tt --samples 100
-	signoff sim $(CONFIG) psrr --corner ss_cold --samples 100
+	signoff sim $(CONFIG) psrr --corner tt --samples 100 --out build/signoff/psrr-seeds-tt
+	signoff sim $(CONFIG) psrr --corner ss_cold --samples 100 --out build/signoff/psrr-seeds-ss_cold
 
 # LAYOUT PICTURES
 # doc/*_layout.png are committed; this target writes them again from the drawn cells.
