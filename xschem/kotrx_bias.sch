@@ -73,7 +73,8 @@ N 420 -100 1420 -100 {}
 C {lab_wire.sym} 1000 -100 0 0 {name=l7 lab=pbias}
 N 420 110 1140 110 {}
 C {lab_wire.sym} 500 110 0 0 {name=l8 lab=rs}
-T {four units, K = 4, gm(M1) near 1/R1} 440 130 0 0 0.25 0.25 {}
+T {four units, K = 4, gm(M1) near 1/R1;
+positive loop, T 0.60 to 0.68, needs no compensation} 440 130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 780 190 0 0 {name=R1 W=1.41 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 760 190 0 0 {name=l9 lab=vss}
 N 780 110 780 160 {}

@@ -133,7 +133,7 @@ N 2340 -270 2340 -130 {}
 N 2580 -270 2580 -130 {}
 N 2340 -240 2880 -240 {}
 N 2580 -200 2880 -200 {}
-T {0.37 to 0.41 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
+T {0.50 to 0.63 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
 N 2340 -330 2340 -400 {}
 N 2580 -330 2580 -400 {}
 N 1410 -400 3510 -400 {}
