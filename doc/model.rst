@@ -45,8 +45,8 @@ Parameters from block runs
 
 The model bench (``benches/model/run.py``, command bench ``model`` in
 ``signoff/kotrx.toml``) makes every parameter at the corner it runs. It includes
-the corner's header and cells from signoff, so the LNA, balun and mixer are
-their extracted layouts and the reference and LO buffer their schematics. Each
+the corner's header and cells from signoff, so all five leaves are their
+extracted layouts and the control cells the kit's extracted layouts. Each
 block is loaded by its real next stage and fed by the real reference.
 
 .. list-table::
@@ -107,20 +107,24 @@ The planted fault ``lna_mirror_per_finger`` (the LNA's bias mirror entered as
 sign-off run on commit e9f0004 it moved the compression point to -26.93 dBm at
 tt (from -24.25), -27.92 at ss_cold, -25.63 at ss_hot and -26.52 at ff_hot, so
 the row fails at tt and ss_cold. The LNA's gain at 2.44 GHz rose from
-9.0 to 12.5 at tt in the fault's block run.
+9.0 to 12.5 at tt in the fault's block run. The reference was a schematic
+then. Now that it is drawn, the fault patches its layout script as well
+(build ``make netlist layout``), so the extracted reference carries it.
 
 Limits of the model
 -------------------
 
-The figures below come from the sign-off run on commit e9f0004: its model bench
-block runs (extracted LNA, balun and mixer) and its iip3 bench.
+The figures below come from the model bench block runs of the sign-off run on
+commit e9f0004 (extracted LNA, balun and mixer), except the IIP3 comparison,
+which comes from ``signoff sim signoff/kotrx.toml`` of every bench on commit
+e27ae54 (all five leaves extracted).
 
 - The LNA expands rather than compresses at the large drive at every corner
   (its gain rises by about 1.8 dB at -16 dBm at tt), so it has no finite IIP3
   and is modelled as linear. The balun and mixer set the model's compression.
 - Each IIP3 comes from single-tone compression, which assumes a pure cubic.
   The model's two-tone IIP3 is therefore not a check of the transistors; it
-  reads 1.4 to 2.1 dB lower than the iip3 bench at tt, ss_cold and ss_hot.
+  reads 1.6 to 2.5 dB lower than the iip3 bench at tt, ss_cold and ss_hot.
 - Noise is white and referred to the port. The folding of mixer noise is the
   same pi^2/8 estimate as the noise bench, not a periodic analysis.
 - Supply coupling has no mismatch. The supply_rejection row is judged on the

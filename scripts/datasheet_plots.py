@@ -31,7 +31,7 @@ DPI = 100
 MAX_BYTES = 80_000
 FOOTNOTE_CHARACTERS = 125
 
-TRANSISTOR = "Transistor level: LNA, balun and mixer from their extracted layouts (Magic, C only), the rest from schematics."
+TRANSISTOR = "Transistor level: the five leaves from their extracted layouts (Magic, C only), the sequencer gates from schematics."
 MODEL = "Real-number SystemVerilog model, parameters fitted to the transistor-level block runs at each corner."
 
 

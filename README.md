@@ -26,89 +26,109 @@ The datasheet (`doc/datasheet.md`) gives the electrical characteristics, the
 wake-up timing, the area and the curves. The table below is the sign-off, row by
 row.
 
-The LNA, balun and mixer are drawn, and every bench simulates them from their
-extracted layouts (Magic, capacitance only). The reference, LO buffer, control
-buffers and sequencer are not drawn and stay schematics, so `signoff` labels
-every row whose bench holds them "on the schematic"; only the stability row,
-whose bench holds the LNA alone, is wholly extracted.
+All five leaves are drawn, and every analog bench simulates them from their
+extracted layouts (Magic, capacitance only), with the kit's control buffers and
+pd inverter extracted from the kit's own layouts. Only the sequencer's gates stay
+schematics, so `signoff` labels the rows whose bench holds them (wake, sleep and
+power-up) "on the schematic".
 
-Figures come from the sign-off run (`signoff run signoff/kotrx.toml`) on commit
-e9f0004 on 2026-12-23. The model rows come from the real-number model with its
-parameters from block runs at the corner (note Real-number model in `doc/`), and
-the sequencer rows from Icarus and the OpenROAD flow, which have no corner. The
-schematic column repeats each analog row at its worst extracted corner from
-`signoff sim signoff/kotrx.toml BENCH --corner CORNER --schematic` on commit
-cc87827, whose circuits are the same. Active power away from tt is not judged
-and comes from the chain runs of the same sign-off run. Rows marked own are the
-project's, the others are the specification's.
+Figures come from `signoff sim signoff/kotrx.toml` with every bench at every
+corner on commit e27ae54 on 2026-12-23 (the sequencer rows from the seq and flow
+benches of the same commit). The model rows come from the real-number model
+with its parameters from block runs at the corner (note Real-number model in
+`doc/`), and the sequencer rows from Icarus and the OpenROAD flow, which have no
+corner. The schematic column repeats each analog row at its worst extracted
+corner from the same command with `--schematic` on the same commit. Active power
+away from tt is not judged and comes from the same chain runs. Rows marked own
+are the project's, the others are the specification's.
 
-| Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner (cc87827) | State |
+| Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner | State |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | chain.gain_db | >= 18 dB, tt | 25.44 | | | | 25.81 | met |
-| gain | chain.gain_db | >= 18 dB | 25.44 | 24.51 | 22.86 | 25.44 | 24.16 (ss_hot) | met |
-| active_power | chain.power_mw | <= 20 mW, tt | 10.79 | 7.50 | 8.55 | 16.35 | 10.75 (tt) | met |
-| noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.33 | 7.82 | 8.22 | 5.29 | 7.67 (ss_hot) | met |
-| s11 | s11.s11_max_db | <= -9 dB | -17.56 | -12.11 | -12.63 | -15.79 | -15.44 (ss_cold) | met |
-| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -14.05 | -13.38 | -12.52 | | -13.76 (tt) | met |
-| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -45.96 | -43.50 | -45.91 | -48.18 | -48.37 (ss_cold) | met |
-| wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | | met |
-| wake_bias | wake.bias_error_pct | <= 2 % | 0.0046 | 0.0065 | 0.0057 | 0.0030 | 0.0012 (ff_hot) | met |
-| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00019 | 0.000005 | 0.00006 | 0.00025 | 0.00004 (ff_hot) | met |
-| sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.363 | 0.325 | met |
-| startup | startup.iref_min_ua | >= 5 uA | 20.26 | 12.38 | 18.75 | 32.08 | reference only, not drawn | met |
+| function_tt | chain.gain_db | >= 18 dB, tt | 25.08 | | | | 25.53 | met |
+| gain | chain.gain_db | >= 18 dB | 25.08 | 23.98 | 22.32 | 25.37 | 23.72 (ss_hot) | met |
+| active_power | chain.power_mw | <= 20 mW, tt | 13.09 | 9.67 | 10.46 | 18.58 | 12.97 (tt) | met |
+| noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.40 | 7.87 | 8.31 | 5.36 | 7.72 (ss_hot) | met |
+| s11 | s11.s11_max_db | <= -9 dB | -17.51 | -12.09 | -12.60 | -15.81 | -15.44 (ss_cold) | met |
+| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -13.86 | -12.60 | -11.83 | | -14.13 (tt) | met |
+| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -47.99 | -46.11 | -46.75 | -49.85 | -46.24 (ss_cold) | met |
+| wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | 1.691 (ss_cold) | met |
+| wake_bias | wake.bias_error_pct | <= 2 % | 0.0035 | 0.0044 | 0.0045 | 0.0020 | 0.0021 (ss_hot) | met |
+| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00045 | 0.00025 | 0.00060 | 0.00069 | 0.00053 (ff_hot) | met |
+| sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.942 | 0.731 | met |
+| startup | startup.iref_min_ua | >= 5 uA | 20.09 | 12.30 | 18.62 | 31.75 | 12.38 (ss_cold) | met |
 | stability | stability.mu_min | >= 1 | 1.074 | 1.086 | 1.090 | 1.064 | 1.071 (ff_hot) | met |
-| model_gain | model.gain_error_db | <= 1 dB | 0.078 | 0.078 | 0.077 | 0.087 | | met |
+| model_gain | model.gain_error_db | <= 1 dB | 0.064 | 0.062 | 0.063 | 0.077 | 0.011 (ff_hot) | met |
 | sequencer_bench | seq.failures | 0 | 0 | | | | | met |
 | sequencer_setup | flow.setup_slack_ns, slow corner | >= 0 ns | 4.34 | | | | | met |
 | sequencer_hold | flow.hold_slack_ns, fast corner | >= 0 ns | 0.158 | | | | | met |
 | sequencer_route | flow.violations | 0 | 0 | | | | | met |
-| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 73.0 | 62.7 | 60.4 | 87.6 | 65.2 (ss_hot) | met |
-| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.781 | 0.532 | 0.616 | 1.018 | 0.528 (ss_cold) | met |
-| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.25 | -24.19 | -22.52 | -24.71 | | met |
-| power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.33 | 0.30 | 0.50 | 0.73 | 0.55 (ff_hot) | met |
-| sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (ff_hot) | met |
+| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 69.6 | 60.6 | 58.0 | 81.8 | 70.6 (ss_hot) | met |
+| lo_swing (own) | chain.lo_swing_v | >= 0.4 V | 0.565 | 0.628 | 0.559 | 0.504 | 0.506 (ff_hot) | met |
+| clamp (own) | clamp.clamp_db | >= 30 dB | 42.94 | 36.86 | 39.53 | 44.25 | 37.14 (ss_cold) | met |
+| mixer_loop_peaking (own) | loops.mixer_peaking_db | <= 2.3 dB | 0 | 0 | 0 | 0 | 0 | met |
+| lobuf_loop_peaking (own) | loops.lobuf_peaking_db | <= 2.3 dB | 0 | 0 | 0 | 0 | 0 | met |
+| mixer_loop_target (own, stretch) | loops.mixer_peaking_db | <= 0.3 dB | 0 | 0 | 0 | 0 | 0 | met |
+| lobuf_loop_target (own, stretch) | loops.lobuf_peaking_db | <= 0.3 dB | 0 | 0 | 0 | 0 | 0 | met |
+| reference_loop_gain (own) | loops.bias_loop_gain | <= 0.8 | 0.654 | 0.622 | 0.658 | 0.683 | 0.685 (ff_hot) | met |
+| reference_loop_peaking (own) | loops.bias_peaking_db | <= 0.1 dB | 0 | 0 | 0 | 0 | 0 | met |
+| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.806 | 0.536 | 0.624 | 1.080 | 0.523 (ss_cold) | met |
+| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.21 | -23.82 | -22.07 | -24.87 | -24.20 (ff_hot) | met |
+| power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.34 | 0.31 | 0.55 | 0.98 | 0.57 (ff_hot) | met |
+| sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (tt) | met |
 
 The model's gain against the transistor chain that the model bench runs itself:
 
 | Corner | Chain (extracted) | Model | Error |
 |---|---|---|---|
-| tt | 25.44 dB | 25.52 dB | 0.078 dB |
-| ss_cold | 24.51 dB | 24.59 dB | 0.078 dB |
-| ss_hot | 22.86 dB | 22.94 dB | 0.077 dB |
-| ff_hot | 25.44 dB | 25.53 dB | 0.087 dB |
+| tt | 25.08 dB | 25.15 dB | 0.064 dB |
+| ss_cold | 23.98 dB | 24.05 dB | 0.062 dB |
+| ss_hot | 22.32 dB | 22.38 dB | 0.063 dB |
+| ff_hot | 25.37 dB | 25.44 dB | 0.077 dB |
+
+The loop rows are the worst of each loop at its bias current and 20 % either
+side. No loop peaks at any corner, the reference's loop gain stays below 0.69,
+and the largest step overshoot is the LO buffer's 5.75 % at ff_hot (note Bias
+loops). The LO buffer draws 2.6 mA to hold 0.4 V at the quad at every corner,
+which is why the active power rose from 10.8 mW before it was resized.
 
 The LNA's Cex and tank MIM are tuned for the extracted parasitics, which is why
 the schematic's S11 is worst at ff_hot (-12.43 dB) while the extracted one is
 worst at ss_cold. The six crossing corners outside the lock are recorded in the
-note Crossings, and the supply rejection over 100 seeds in the note Supply
-rejection over 100 seeds (both in `doc/`). The latter misses our own design
-target of -46 dB at ss_cold, which stays on the pending list. The supply
-rejection samples differ slightly from those of cc87827 because the redrawn
-schematics list their devices in another order, so each seed draws its mismatch
-onto other devices.
+note Crossings, the supply rejection over 100 seeds in the note Supply
+rejection over 100 seeds, and every loop's figures in the note Bias loops (all
+in `doc/`). The supply rejection meets our own design target of -46 dB for the
+worst of eight samples at every corner, by 0.1 dB at ss_cold, and one seed of
+100 at ss_cold misses it (-45.5 dB).
 
-### The drawn core
+### The drawn cells
 
-`signoff run signoff/kotrx_core.toml` judges kotrx_lna, kotrx_balun, kotrx_mixer
-and kotrx_core: DRC in the kit's KLayout deck and Magic's full rules, LVS by
-netgen, and the row core_s11 on the core alone with its lumped match and bench
-bias currents. On commit cc87827 all four cells pass DRC and LVS, core_s11 is at
-worst -13.55 dB (ss_hot, extracted), and the swapped quad cross-connection
-planted in the mixer's layout script is caught by LVS.
+`signoff run signoff/kotrx_core.toml` judges the five leaves and kotrx_core:
+DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, the row
+core_s11 on the core alone with its lumped match and bench bias currents, and
+one row on each of the reference and the LO buffer alone. On commit e27ae54 it
+ends SIGNOFF PASS: all six cells pass DRC and LVS, core_s11 is at worst
+-13.55 dB (ss_hot), the reference alone starts to at least 12.30 uA (ss_cold),
+the LO buffer alone gives at least 0.482 V peak differential at the quad
+(ff_hot), all extracted, and the swapped quad cross-connection planted in the
+mixer's layout script is caught by LVS.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
+| kotrx_bias | 66 x 37 | 2,442 |
 | kotrx_lna | 97.5 x 43 | 4,193 |
 | kotrx_balun | 82 x 80 | 6,560 |
-| kotrx_mixer | 82 x 86 | 7,052 |
-| kotrx_core | 281.5 x 89 | 25,054 (stretch row core_area) |
+| kotrx_mixer | 112 x 86 | 9,632 |
+| kotrx_lobuf | 69.2 x 85.2 | 5,896 |
+| kotrx_core | 311.5 x 89 | 27,724 (stretch row core_area) |
 
 ![kotrx_core layout](doc/kotrx_core_layout.png)
 
-The picture is written by `make layout-png` (scripts/layout_png.py) from the
-drawn core. Left to right: the LNA with Cex and its input device in a guard
-ring, the balun with its two halves mirrored about the centre line, and the
-mixer with its quad and pair in the middle column and the IF MIMs on the right.
+The pictures are written by `make layout-png` (scripts/layout_png.py) from the
+drawn cells. Left to right in the core: the LNA with Cex and its input device in
+a guard ring, the balun with its two halves mirrored about the centre line, and
+the mixer with its quad and pair in the middle column and the IF MIMs on the
+right. The reference and the LO buffer are in `doc/kotrx_bias_layout.png` and
+`doc/kotrx_lobuf_layout.png`.
 
 ## Use
 
@@ -133,7 +153,7 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | `make crossings` | the shortest bench of each block at six corners outside the lock (`benches/crossings.toml`) |
 | `make psrr-seeds` | supply rejection over 100 mismatch seeds at tt and ss_cold |
 | `make layout` | the drawn cells, into `build/layout` |
-| `make layout-png` | the layout picture in `doc/` |
+| `make layout-png` | the layout pictures in `doc/` |
 | `make seq`, `make flow` | the sequencer's bench and its OpenROAD flow by hand, into `build/seq` and `build/flow` |
 | `make schematic-compare` | the leaves' netlists against an earlier revision, by netgen and by text (note Schematics) |
 | `make datasheet-plots` | the datasheet's plots from a sign-off run folder (needs matplotlib) |
@@ -166,7 +186,7 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | `benches/model/` | the model bench: block decks, the model's harness and `run.py`, which fits the parameters, runs the model and the chain |
 | `benches/` | the sign-off benches (plain ngspice decks) and `measure.py`, which turns their output into gain, IIP3 and noise figure |
 | `benches/blocks/` | block benches for design work, run by `scripts/blockrun DECK CORNER` |
-| `signoff/` | the two configurations (the whole macro, kind models, and the drawn core, kind analog), the locked limits and the pending list |
-| `layout/` | one Magic script per drawn cell on the kit's device generators, and `kotrx_core.tcl`, which places and wires them |
+| `signoff/` | the two configurations (the whole macro, kind models, and the drawn cells, kind analog), the locked limits and the pending list |
+| `layout/` | one Magic script per drawn leaf on the kit's device generators, the drawing steps they share (`common.tcl`), and `kotrx_core.tcl`, which places and wires the LNA, balun and mixer |
 | `tests/` | tests of `measure.py` and of the model bench's fits (inputs in `tests/cases/`) and the planted faults |
-| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, and the layout picture |
+| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, bias loops, and the layout pictures |

@@ -10,13 +10,15 @@ load are off the drawn core.
 
 ## Features
 
-- 25.4 dB conversion voltage gain at typical, 22.9 dB worst corner
-- DSB noise figure estimate 6.3 dB at typical, 8.2 dB worst corner
+- 25.1 dB conversion voltage gain at typical, 22.3 dB worst corner
+- DSB noise figure estimate 6.4 dB at typical, 8.3 dB worst corner
 - S11 below -12 dB over 2.402 to 2.480 GHz at every corner
-- IIP3 -14.0 dBm at typical
-- Supply to differential IF below -43 dB at 1 MHz with mismatch
+- IIP3 -13.9 dBm at typical
+- Supply to differential IF below -46 dB at 1 MHz with mismatch
 - Enable to ready in 1.69 us, with every bias current within 0.01 % of final
-- 10.8 mW active at 1.8 V, 0.26 uA asleep at typical
+- 13.1 mW active at 1.8 V, 0.72 uA asleep at typical
+- IF clamped at least 36 dB down while the IF is not valid
+- Every bias loop free of peaking at every corner
 - Either supply may come up first, and the macro sleeps until reset
 - Real-number SystemVerilog model within 0.1 dB of the transistors
 
@@ -67,38 +69,46 @@ load are off the drawn core.
 Four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-corner
 passives), ss_hot (ss, 1.62 V, 80 C, high-corner passives) and ff_hot (ff,
 1.98 V, 80 C, low-corner passives). Min and max are over the four, Typ is tt.
-Every figure comes from the sign-off run `signoff run signoff/kotrx.toml` on
-commit e9f0004. In the Source column, extracted means that the LNA, balun and
-mixer were simulated from their extracted layouts (Magic, capacitance only) while
-the reference, LO buffer, control buffers and sequencer gates were simulated from
-their schematics, which are not drawn. Model means the real-number model with its
+Every figure comes from `signoff sim signoff/kotrx.toml` with every bench at
+every corner on commit e27ae54, and the figures of the reference and LO buffer
+alone from `signoff run signoff/kotrx_core.toml` on the same commit. In the
+Source column, extracted means that all five leaves were simulated from their
+extracted layouts (Magic, capacitance only) and the kit's control cells from the
+kit's layouts. The wake-up and sleep rows also hold the sequencer's gates, which
+are simulated from their schematics. Model means the real-number model with its
 parameters from block runs at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion voltage gain | 2.440 GHz to 10 MHz, -40 dBm, port to differential IF | 22.86 | 25.44 | 25.44 | dB | extracted |
-| Gain over the band | 2.402 to 2.480 GHz, IF 10 MHz | 22.87 | 25.46 to 25.56 | 25.62 | dB | model |
-| DSB noise figure | .noise estimate, quad held at its DC states | 5.29 | 6.33 | 8.22 | dB | extracted |
-| S11, worst in band | 2.402 to 2.480 GHz | -17.56 | -17.56 | -12.11 | dB | extracted |
-| IIP3 | two tones 2.440 and 2.445 GHz; tt, ss_cold, ss_hot | -14.05 | -14.05 | -12.52 | dBm | extracted |
-| Input 1 dB compression | 2.440 GHz | -24.71 | -24.25 | -22.52 | dBm | model |
-| IF bandwidth | -3 dB, quad at a DC state, into the IF load | 60.4 | 73.0 | 87.6 | MHz | extracted |
-| Supply to differential IF | 1 MHz, worst of 8 mismatch samples | -48.2 | -46.0 | -43.5 | dB | extracted |
-| Active power | receiving, vdda | 7.50 | 10.79 | 16.35 | mW | extracted |
+| Conversion voltage gain | 2.440 GHz to 10 MHz, -40 dBm, port to differential IF | 22.32 | 25.08 | 25.37 | dB | extracted |
+| Gain over the band | 2.402 to 2.480 GHz, IF 10 MHz | 22.31 | 25.09 to 25.18 | 25.53 | dB | model |
+| DSB noise figure | .noise estimate, quad held at its DC states | 5.36 | 6.40 | 8.31 | dB | extracted |
+| S11, worst in band | 2.402 to 2.480 GHz | -17.51 | -17.51 | -12.09 | dB | extracted |
+| IIP3 | two tones 2.440 and 2.445 GHz; tt, ss_cold, ss_hot | -13.86 | -13.86 | -11.83 | dBm | extracted |
+| Input 1 dB compression | 2.440 GHz | -24.87 | -24.21 | -22.07 | dBm | model |
+| IF bandwidth | -3 dB, quad at a DC state, into the IF load | 58.0 | 69.6 | 81.8 | MHz | extracted |
+| IF clamp | 10 MHz IF with if_en low against high, -40 dBm at the port | 36.9 | 42.9 | 44.2 | dB | extracted |
+| Supply to differential IF | 1 MHz, worst of 8 mismatch samples | -49.8 | -48.0 | -46.1 | dB | extracted |
+| Active power | receiving, vdda | 9.67 | 13.09 | 18.58 | mW | extracted |
+| LO swing at the quad | 0.4 V peak differential at lo_p and lo_n, in the chain | 0.504 | 0.565 | 0.628 | V | extracted |
+| LO swing at the quad, LO buffer alone | into the mixer, 20 uA from the bench | 0.482 | 0.565 | 0.642 | V | extracted |
+| Quad common source, lowest | over an LO cycle | 0.536 | 0.806 | 1.080 | V | extracted |
 | Enable to ready | en rising to ready | 1.691 | 1.691 | 1.691 | us | extracted |
-| Bias error at ready | worst block current against final | 0.0030 | 0.0046 | 0.0065 | % | extracted |
-| IF common-mode error at ready | against final | 0.000005 | 0.00019 | 0.00025 | mV | extracted |
-| Power-down current | both supplies, 4 us after sleep | 0.205 | 0.257 | 0.363 | uA | extracted |
-| vdda current before reset | vdda alone, and either supply first | 0.30 | 0.33 | 0.73 | uA | extracted |
+| Bias error at ready | worst block current against final | 0.0020 | 0.0035 | 0.0045 | % | extracted |
+| IF common-mode error at ready | against final | 0.00025 | 0.00045 | 0.00069 | mV | extracted |
+| Power-down current | both supplies, 4 us after sleep | 0.555 | 0.718 | 0.942 | uA | extracted |
+| vdda current before reset | vdda alone, and either supply first | 0.31 | 0.34 | 0.98 | uA | extracted |
 | LNA stability factor mu | 0.1 to 10 GHz, LNA with its coils | 1.064 | 1.074 | 1.090 | | extracted |
-| Reference current after start-up | slow ramp, pd release, supply dip | 12.4 | 20.3 | 32.1 | uA | schematic |
-| Quad common source, lowest | over an LO cycle | 0.532 | 0.781 | 1.018 | V | extracted |
-| Model gain error | model against the transistor chain | 0.077 | 0.078 | 0.087 | dB | model and extracted |
+| Reference current after start-up | slow ramp, pd release, supply dip; reference alone | 12.30 | 20.09 | 31.75 | uA | extracted |
+| Reference loop gain T | worst of its current and 20 % either side | 0.622 | 0.654 | 0.683 | | extracted |
+| VGS/R loop peaking, mixer and LO buffer | AC current at ib, worst of its current and 20 % either side | 0 | 0 | 0 | dB | extracted |
+| VGS/R loop step overshoot, LO buffer | 0.4 uA step on ib, worst of its current and 20 % either side | 0.14 | 3.09 | 5.75 | % | extracted |
+| Model gain error | model against the transistor chain | 0.062 | 0.064 | 0.077 | dB | model and extracted |
 
 The supply-to-IF figure is the worst of eight fixed-seed mismatch samples at each
-corner. IIP3 is not run at ff_hot, where the overdrives are largest. The
-reference current after start-up comes from the reference alone, which is not
-drawn.
+corner. IIP3 is not run at ff_hot, where the overdrives are largest. The loop
+figures are explained in the note Bias loops, which also gives them at six
+crossings of the operating ranges.
 
 ## Wake-up and sleep
 
@@ -136,24 +146,32 @@ sky130_fd_sc_hd (`flow`), it has 4.34 ns of setup slack at the slow corner
 With bias_en low every branch of the reference and of the blocks is off. The
 power-down current in the table is read 4 us after bias_en falls. Just after
 sleep it is higher, because the PMOS mirror gates of the LO buffer and mixer float
-up slowly through their own diodes (6.6 uA after 0.2 us at tt), which adds about
-2.5 pC to each sleep.
+up slowly through their own diodes, and their tail mirrors multiply that
+current. At ff_hot the residue 4 us after sleep is 0.94 uA, close to the 1 uA
+target.
 
 ## Area
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
+| kotrx_bias | 66 x 37 | 2,442 |
 | kotrx_lna | 97.5 x 43 | 4,193 |
 | kotrx_balun | 82 x 80 | 6,560 |
-| kotrx_mixer | 82 x 86 | 7,052 |
-| kotrx_core | 281.5 x 89 | 25,054 |
+| kotrx_mixer | 112 x 86 | 9,632 |
+| kotrx_lobuf | 69.2 x 85.2 | 5,896 |
+| kotrx_core | 311.5 x 89 | 27,724 |
 
-The core holds the LNA, balun and mixer. The reference, LO buffer, control
-buffers and sequencer are not drawn yet, and the coils and Cdc are outside the
-core. Sizes are from `signoff run signoff/kotrx_core.toml` on commit e9f0004, which passes DRC and
-LVS on the four cells.
+The core holds the LNA, balun and mixer. The reference and the LO buffer are
+drawn as cells of their own, and the control buffers are the kit's cells. No
+level above the core places them together yet, and the coils and Cdc are outside
+the macro. Sizes are from `signoff run signoff/kotrx_core.toml` on commit
+e27ae54, which passes DRC and LVS on the six cells.
 
 ![Drawn core](kotrx_core_layout.png)
+
+![Reference](kotrx_bias_layout.png)
+
+![LO buffer](kotrx_lobuf_layout.png)
 
 ## Curves
 
@@ -175,7 +193,7 @@ from the run folders of the sign-off run named above.
 - Drive lo_p and lo_n DC coupled at a 1.1 V common mode with at least 0.4 V peak
   differential, at the RF less the IF.
 - Load if_p and if_n with no more than 0.5 pF per side and no less than 10 kohm
-  differential. The IF common mode sits 0.60 to 0.75 V below vdda (model bench,
+  differential. The IF common mode sits 0.50 to 0.62 V below vdda (model bench,
   mixer load drop over the four corners).
 - Hold rst_n low until vddd is up and clk_ref runs. Either supply may come up
   first.
