@@ -178,6 +178,13 @@ Reference and LO buffer drawn
   tt, and even 80/80 um took 2.2 dB at ss_cold (chain and small-signal runs on
   the schematic). The clamp is a low-VT gate of 400 um NMOS and 600 um PMOS, and
   the IF MIMs went to 24 um to keep the IF pole.
+- **A reference moved by an offset in its own loop.** The loops bench first
+  moved the reference to 80 % and 120 % of its current with a DC current into
+  its diode. The diode then carried more or less than its mirror, and the loop
+  gain read at 80 % at tt was 0.724, that of a loop with an offset that the
+  circuit never has. A current in proportion to the output, fed into the source
+  resistor, now scales that resistor instead, and T at 80 % reads 0.629
+  (``loops`` at tt, extracted).
 - **RSH strips too short to draw.** The kit's 5.73 um generator shortens a body by
   0.16 um, so the 0.5 um sense strips failed P+ poly.1a in Magic's rules and no
   clean body read back within 1 % of 0.5 um. They are 0.52 um long.
