@@ -103,13 +103,14 @@ The input_compression row holds the model's compression point at -26.6 dBm or
 above. A front end that is exactly cubic compresses 9.6 dB below its IIP3, so
 this is the compression point that the specification's -17 dBm IIP3 allows.
 The planted fault ``lna_mirror_per_finger`` (the LNA's bias mirror entered as
-20 um a finger, 80 um in all) runs the LNA at four times its current. In the
-sign-off run on commit e9f0004 it moved the compression point to -26.93 dBm at
-tt (from -24.25), -27.92 at ss_cold, -25.63 at ss_hot and -26.52 at ff_hot, so
-the row fails at tt and ss_cold. The LNA's gain at 2.44 GHz rose from
-9.0 to 12.5 at tt in the fault's block run. The reference was a schematic
-then. Now that it is drawn, the fault patches its layout script as well
-(build ``make netlist layout``), so the extracted reference carries it.
+20 um a finger, 80 um in all) runs the LNA at four times its current. It
+patches the reference's schematic and its layout script (build ``make netlist
+layout``), so the extracted reference carries it. In CI's sign-off run on a
+fresh clone of commit dfbba52 it moved the compression point to -26.91 dBm at
+tt (from -24.21), -27.59 at ss_cold (from -23.82), -25.20 at ss_hot (from
+-22.07) and -26.71 at ff_hot (from -24.87), so the row fails at tt, ss_cold and
+ff_hot. The LNA's gain at 2.44 GHz rose from 9.0 to 12.5 at tt in the fault's
+block run.
 
 Limits of the model
 -------------------

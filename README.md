@@ -38,7 +38,11 @@ benches of the same commit). The model rows come from the real-number model
 with its parameters from block runs at the corner (note Real-number model in
 `doc/`), and the sequencer rows from Icarus and the OpenROAD flow, which have no
 corner. The schematic column repeats each analog row at its worst extracted
-corner from the same command with `--schematic` on the same commit. Active power
+corner from the same command with `--schematic` on the same commit. CI (`bash
+.ci/run` on a fresh clone of commit dfbba52, whose circuits and benches are the
+same, with an empty HOME) gave the same figures row for row and ended SIGNOFF
+PASS on both configurations, in 38.5 minutes wall and 166 CPU-minutes on 8
+cores. Active power
 away from tt is not judged and comes from the same chain runs. Rows marked own
 are the project's, the others are the specification's.
 
