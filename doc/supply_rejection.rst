@@ -80,14 +80,14 @@ commit cc87827. Each is described in the design notes.
      - -45.5 dB
 
 The middle two rows were run on a trial netlist of the mixer with the leaves
-before it drawn and extracted; the last is the drawn mixer.
+before it drawn and extracted; the last two are the drawn mixer.
 
 What was left on cc87827
 ------------------------
 
-On seed 1 at ss_cold two paths remained. The balun's
-two halves divide the supply ripple unequally at their outputs (0.46 and 0.82 dB
-below vdda, a differential of -27 dB). Holding the balun outputs still in the
+On seed 1 at ss_cold two paths remained. The balun's two halves divide the
+supply ripple unequally at their outputs (0.46 and 0.82 dB below vdda, a
+differential of -27 dB). Holding the balun outputs still in the
 bench takes the IF figure from -43.6 to -47.7 dB. The mixer's Gm bias node rf_b
 carries the ripple at -19 dB, and the pair's mismatch turns that common-mode
 drive into differential current. Widening the PMOS mirrors of the bias loop

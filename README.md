@@ -193,4 +193,4 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | `signoff/` | the two configurations (the whole macro, kind models, and the drawn cells, kind analog), the locked limits and the pending list |
 | `layout/` | one Magic script per drawn leaf on the kit's device generators, the drawing steps they share (`common.tcl`), and `kotrx_core.tcl`, which places and wires the LNA, balun and mixer |
 | `tests/` | tests of `measure.py` and of the model bench's fits (inputs in `tests/cases/`) and the planted faults |
-| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, bias loops, and the layout pictures |
+| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, bias loops, run time, and the layout pictures |

@@ -147,8 +147,8 @@ With bias_en low every branch of the reference and of the blocks is off. The
 power-down current in the table is read 4 us after bias_en falls. Just after
 sleep it is higher, because the PMOS mirror gates of the LO buffer and mixer float
 up slowly through their own diodes, and their tail mirrors multiply that
-current. At ff_hot the residue 4 us after sleep is 0.94 uA, close to the 1 uA
-target.
+current. At ff_hot the residue 4 us after sleep is 0.94 uA, close to the specification's
+1 uA stretch row.
 
 ## Area
 
