@@ -12,11 +12,14 @@ vrf rf_a rf_b sin(0 11.2468m 2.440e9)
 vrf2 rf_b 0 sin(0 11.2468m 2.445e9)
 rrf rf_a rf_in 50
 
+* WINDOW
+* One period of the 5 MHz tone spacing, 200 ns, from 20 ns after the operating point. With
+* 10 ns the lowest IF pole (ss_hot) has not settled and IIP3 reads 0.64 dB low (note Run time).
 .control
 set wr_singlescale
 set wr_vecnames
 save if_p if_n
-tran 10p 350n 0 10p
+tran 10p 220n 0 10p
 let vif = v(if_p) - v(if_n)
 wrdata if.txt vif
 .endc

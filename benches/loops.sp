@@ -22,11 +22,11 @@ xbalun ib_balun ib_balun 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0
 vmeter_mixer ib_mixer ib_m 0
 ibump_mixer 0 ib_m dc 0
 iac_mixer 0 ib_m dc 0 ac 0
-istep_mixer 0 ib_m dc 0 pulse(0 0.4u 100n 1n 1n 1 2)
+istep_mixer 0 ib_m dc 0 pulse(0 0.4u 20n 1n 1n 1 2)
 vmeter_lobuf ib_lobuf ib_l 0
 ibump_lobuf 0 ib_l dc 0
 iac_lobuf 0 ib_l dc 0 ac 0
-istep_lobuf 0 ib_l dc 0 pulse(0 0.4u 300n 1n 1n 1 2)
+istep_lobuf 0 ib_l dc 0 pulse(0 0.4u 220n 1n 1n 1 2)
 
 * Test current into the reference's loop, at the diode that closes it. A current in
 * proportion to the reference's output, fed into its source resistor, scales that
@@ -151,15 +151,17 @@ foreach percent 100 80 120
   end
 
   * Step response under the default trapezoidal integration
-  tran 20p 500n 0 20p
+  * The mixer's step at 20 ns is within 0.02 % of its final value 140 ns later; the LO
+  * buffer's, at 220 ns, within 0.03 % 50 ns later (note Run time).
+  tran 20p 300n 0 20p
   let mixer_tail = v(xmixer.sp) + v(xmixer.sn) - 2 * v(xmixer.tail)
   let lobuf_tail = v(vdda) - v(xlobuf.top)
-  meas tran mixer_before avg mixer_tail from=60n to=99n
-  meas tran mixer_after avg mixer_tail from=240n to=290n
-  meas tran mixer_peak max mixer_tail from=100n to=290n
-  meas tran lobuf_before avg lobuf_tail from=260n to=299n
-  meas tran lobuf_after avg lobuf_tail from=440n to=490n
-  meas tran lobuf_peak max lobuf_tail from=300n to=490n
+  meas tran mixer_before avg mixer_tail from=5n to=19n
+  meas tran mixer_after avg mixer_tail from=160n to=210n
+  meas tran mixer_peak max mixer_tail from=20n to=210n
+  meas tran lobuf_before avg lobuf_tail from=200n to=219n
+  meas tran lobuf_after avg lobuf_tail from=270n to=300n
+  meas tran lobuf_peak max lobuf_tail from=220n to=300n
   let overshoot = 100 * (mixer_peak - mixer_after) / (mixer_after - mixer_before)
   echo "mixer_overshoot_pct_at_$percent = $&overshoot"
   if overshoot gt $mixer_overshoot_pct

@@ -30,21 +30,18 @@ cif_p if_p 0 0.5p
 cif_n if_n 0 0.5p
 rif if_p if_n 10k
 
+* WINDOW
+* One IF period from 20 ns after the operating point; the mixer's gain has settled to
+* 0.001 dB by 15 ns at every corner (note Run time). The model bench runs this deck at
+* the small drive and a copy of it at the large drive, side by side.
 .control
 set wr_singlescale
 set wr_vecnames
 save if_p if_n bal_p bal_n
-tran 10p 300n 0 10p
+tran 10p 120n 0 10p
 let if_out = v(if_p) - v(if_n)
 let rf_in = v(bal_p) - v(bal_n)
 wrdata mixer_small_if.txt if_out
 wrdata mixer_small_rf.txt rf_in
-alterparam amp=0.15
-reset
-tran 10p 300n 0 10p
-let if_out = v(if_p) - v(if_n)
-let rf_in = v(bal_p) - v(bal_n)
-wrdata mixer_large_if.txt if_out
-wrdata mixer_large_rf.txt rf_in
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, the model's parameters, the model in Icarus, and the
-transistor chain at the same corner to compare it with."""
+transistor chain at the same corner to compare it with. The transistor runs go side by side,
+one ngspice thread each."""
 
 import math
 import os
@@ -20,6 +21,7 @@ TWO_TONE_EMF = 11.2468e-3       # -35 dBm each, as in the iip3 bench
 LNA_EMF = (6.32456e-3, 0.1)     # small and large drive of the LNA deck
 BALUN_AMP = (10e-3, 0.2)
 MIXER_AMP = (5e-3, 0.15)        # each side, so the differential drive is twice this
+SETTLE_S = 20e-9                # from the operating point to the start of every window
 RF_HZ = 2.44e9
 IF_HZ = 10e6
 FOLDING = math.pi ** 2 / 8
@@ -194,15 +196,27 @@ def run(command, folder, log):
         raise MeasureError(f"{' '.join(map(str, command))} exited with {status}\n" + "\n".join(tail))
 
 
-def spice(deck, folder):
-    log = Path(deck).stem + ".log"
-    run(["ngspice", "-b", str(deck)], folder, log)
-    text = (folder / log).read_text()
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
-            raise MeasureError(f"{deck}: {line.strip()}")
-    return folder / log
+def spice(decks, folder):
+    """Run the decks side by side, one ngspice thread each, and wait for all of them."""
+    started = []
+    for deck in decks:
+        log = folder / (Path(deck).stem + ".log")
+        handle = open(log, "w")
+        started.append((deck, log, handle, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
+                                                            stdout=handle, stderr=subprocess.STDOUT)))
+    problems = []
+    for deck, log, handle, process in started:
+        status = process.wait()
+        handle.close()
+        lines = log.read_text().splitlines()
+        if status != 0:
+            problems.append(f"ngspice -b {deck} exited with {status}\n" + "\n".join(lines[-20:]))
+        for line in lines:
+            lowered = line.lower()
+            if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
+                problems.append(f"{deck}: {line.strip()}")
+    if problems:
+        raise MeasureError("\n".join(problems))
 
 
 def prepare(folder):
@@ -213,9 +227,17 @@ def prepare(folder):
               ("kotrx_coil.spice", "kotrx_match.spice", "kotrx_core.spice", "kotrx_analog.spice")]
     kit = [f".include {header}", f".include {netlist}", *(f".include {level}" for level in levels)]
     (folder / "kit.spice").write_text("\n".join(kit) + "\n")
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    # open_only: the chain deck's run with the IF clamped serves the clamp row, not the model
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset open_only\n")
     for name in ("lna.sp", "balun.sp", "mixer.sp", "wake.sp", "supply.spice", "match.spice"):
         (folder / name).write_text((HERE / name).read_text())
+    # The mixer at the large drive, a copy of its deck that runs beside the small one
+    mixer = (HERE / "mixer.sp").read_text()
+    small = f".param amp={MIXER_AMP[0] * 1e3:g}m"
+    if mixer.count(small) != 1 or mixer.count("mixer_small_") != 2:
+        raise MeasureError(f"benches/model/mixer.sp no longer holds one '{small}' and two mixer_small_ files")
+    (folder / "mixer_large.sp").write_text(
+        mixer.replace(small, f".param amp={MIXER_AMP[1]:g}").replace("mixer_small_", "mixer_large_"))
 
     # The chain deck and its fixture, with the cells of this corner in place of the schematics
     fixture = [line for line in (ROOT / "benches" / "analog_fixture.spice").read_text().splitlines()
@@ -231,7 +253,7 @@ def block_parameters(folder):
     parameters = {}
 
     # LNA
-    log = spice("lna.sp", folder)
+    log = folder / "lna.log"
     _, peak_hz, low_hz, high_hz, gain = printed(
         log, ["lna_peak", "lna_peak_hz", "lna_low_hz", "lna_high_hz", "lna_gain"])
     centre, quality = band_fit(peak_hz, low_hz, high_hz)
@@ -245,7 +267,7 @@ def block_parameters(folder):
                              printed(folder / "lna_noise.txt", ["onoise_spectrum", "onoise_rrf"]))
 
     # BALUN, WITH THE MIXER AS ITS LOAD
-    log = spice("balun.sp", folder)
+    log = folder / "balun.log"
     balun_gain, static_gain, if_pole, supply_a, supply_b = printed(
         log, ["balun_gain", "static_gain", "if_pole_hz", "supply_a", "supply_b"])
     small = tone(folder / "balun_small.txt", RF_HZ, 10)
@@ -259,18 +281,17 @@ def block_parameters(folder):
     parameters["NF_DB"] = 10 * math.log10((lna_total + after_lna) / lna_source)
 
     # MIXER, WITH ITS LO BUFFER
-    spice("mixer.sp", folder)
+    # one IF period, 244 RF periods
     swing = []
     for size in ("small", "large"):
-        rf = tone(folder / f"mixer_{size}_rf.txt", RF_HZ, 488, start=1e-7)
-        out = tone(folder / f"mixer_{size}_if.txt", IF_HZ, 2, start=1e-7)
+        rf = tone(folder / f"mixer_{size}_rf.txt", RF_HZ, 244, start=SETTLE_S)
+        out = tone(folder / f"mixer_{size}_if.txt", IF_HZ, 1, start=SETTLE_S)
         swing.append((rf, out))
     parameters["MIXER_GAIN"] = swing[0][1] / swing[0][0]
     parameters["MIXER_IIP3_V"] = iip3_from_compression(*swing[0], *swing[1])
 
     # WAKE-UP AND SLEEP
     # The LNA settles while fast is high, so its fitted time constant is the one with fast.
-    spice("wake.sp", folder)
     drops = read_columns(folder / "wake_drops.txt")
     times, slowest = drops["time"], 0.0
     for (delay_name, tau_name), columns in WAKE_BLOCKS.items():
@@ -303,21 +324,29 @@ def model_runs(folder, parameters):
     def emf(dbm):
         return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
+    # The windows are the transistor runs': one IF period from 20 ns, and 200 ns for the
+    # IF sweep, whose lowest offset has one period in 200 ns. The two-tone run keeps its
+    # 200 ns window from 150 ns, because the model's products settle more slowly than the
+    # transistors' (0.5 dB at ss_hot from 20 ns, note Run time).
+    window_ns = round((SETTLE_S + 1 / IF_HZ) * 1e9)
     figures = {}
-    figures["gain_db"] = measure.gain_db(model("model_chain.txt", emf=CHAIN_EMF), CHAIN_EMF, IF_HZ, 1e-7, 2)
+    figures["gain_db"] = measure.gain_db(model("model_chain.txt", emf=CHAIN_EMF, stop_ns=window_ns),
+                                         CHAIN_EMF, IF_HZ, SETTLE_S, 1)
 
-    gains = [measure.gain_db(model(f"model_p{index}.txt", emf=emf(power), stop_ns=200), emf(power), IF_HZ, 1e-7, 1)
+    gains = [measure.gain_db(model(f"model_p{index}.txt", emf=emf(power), stop_ns=window_ns),
+                             emf(power), IF_HZ, SETTLE_S, 1)
              for index, power in enumerate(POWER_SWEEP_DBM)]
     figures["p1db_dbm"] = compression_point(POWER_SWEEP_DBM, gains)
     write_curve(folder / "compression.csv", "input_dbm,gain_db", zip(POWER_SWEEP_DBM, gains))
 
-    band = [measure.gain_db(model(f"model_band{index}.txt", emf=CHAIN_EMF, frf=rf, flo=rf - IF_HZ),
-                            CHAIN_EMF, IF_HZ, 1e-7, 2) for index, rf in enumerate(BAND_HZ)]
+    band = [measure.gain_db(model(f"model_band{index}.txt", emf=CHAIN_EMF, frf=rf, flo=rf - IF_HZ, stop_ns=window_ns),
+                            CHAIN_EMF, IF_HZ, SETTLE_S, 1) for index, rf in enumerate(BAND_HZ)]
     figures["band_gain_min_db"], figures["band_gain_max_db"] = min(band), max(band)
     write_curve(folder / "band.csv", "rf_hz,gain_db", zip(BAND_HZ, band))
 
-    response = [measure.gain_db(model(f"model_if{index}.txt", emf=CHAIN_EMF, flo=RF_HZ - offset),
-                                CHAIN_EMF, offset, 1e-7, round(offset * 2e-7)) for index, offset in enumerate(IF_SWEEP_HZ)]
+    response = [measure.gain_db(model(f"model_if{index}.txt", emf=CHAIN_EMF, flo=RF_HZ - offset,
+                                      stop_ns=round((SETTLE_S + 200e-9) * 1e9)),
+                                CHAIN_EMF, offset, SETTLE_S, round(offset * 2e-7)) for index, offset in enumerate(IF_SWEEP_HZ)]
     figures["if_bw_mhz"] = bandwidth(IF_SWEEP_HZ, response) / 1e6
     write_curve(folder / "if_response.csv", "if_hz,gain_db", zip(IF_SWEEP_HZ, response))
 
@@ -331,6 +360,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         prepare(folder)
+        spice(["lna.sp", "balun.sp", "mixer.sp", "mixer_large.sp", "wake.sp", "chain.sp"], folder)
         parameters = block_parameters(folder)
         # An expanding block has no finite IIP3 and is modelled as linear.
         for name, value in parameters.items():
@@ -339,8 +369,7 @@ def main():
             else:
                 print(f"model: {name} is not finite; the block is modelled as linear", file=sys.stderr)
         figures = model_runs(folder, parameters)
-        spice("chain.sp", folder)
-        chain = measure.gain_db(folder / "if.txt", CHAIN_EMF, IF_HZ, 1e-7, 2)
+        chain = measure.gain_db(folder / "if.txt", CHAIN_EMF, IF_HZ, SETTLE_S, 1)
     except (MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
