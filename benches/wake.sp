@@ -26,17 +26,17 @@ rsup_d sup_d sup_dr 0.2
 lsup_d sup_dr vddd 1n
 
 * REFERENCE CLOCK
-* 32 MHz from 1.55 us. The 77th and last edge comes 6 cycles after en falls.
-vclk clk_s 0 pulse(0 {vddd} 1.55u 0.2n 0.2n 15.425n 31.25n 77)
+* 32 MHz from 1.55 us. The 73rd and last edge comes 6 cycles after en falls.
+vclk clk_s 0 pulse(0 {vddd} 1.55u 0.2n 0.2n 15.425n 31.25n 73)
 rclk clk_s clk_ref 50
 
 * RESET AND ENABLE
 * Ready comes 55 cycles after en, at 3.394 us. Every bias and the IF common mode are within
-* 1e-5 of their later values 60 ns after ready at tt, so the final values are read from
-* 3.6 to 3.7 us and en falls just after (note Run time).
+* 1e-7 of their values 0.7 us later by 56 ns after ready at tt, so the final values are read
+* from 3.475 to 3.575 us and en falls just after (note Run time).
 vrst rst_s 0 pwl(0 0 1.6u 0 1.6002u {vddd})
 rrst rst_s rst_n 50
-ven en_s 0 pwl(0 0 1.703u 0 1.7032u {vddd} 3.7475u {vddd} 3.7477u 0)
+ven en_s 0 pwl(0 0 1.703u 0 1.7032u {vddd} 3.6225u {vddd} 3.6227u 0)
 ren en_s en 50
 
 * LO STATIC AT EQUAL LEVELS, RF PORT QUIET
@@ -72,7 +72,7 @@ set preset_vddd_first_ua = $&preset_vddd_first_ua
 * VDDA FIRST, WAKE AND SLEEP
 alterparam vddd_first=0
 reset
-tran 0.1n 8.5u 0 2n
+tran 0.1n 8.375u 0 2n
 meas tran vdda_only_a avg i(vsup_a) from=0.7u to=0.9u
 meas tran vdda_first_a avg i(vsup_a) from=1.4u to=1.5u
 let vdda_only_ua = -vdda_only_a * 1e6
@@ -97,15 +97,15 @@ let drop_mixer = 2 * v(vdda) - v(if_p) - v(if_n)
 let drop_lobuf = v(vdda) - v(xdut.xanalog.xlobuf.top)
 * meas keeps 7 digits, so the common mode is compared as a deviation from its
 * rounded final value to resolve microvolts.
-meas tran cm_final avg cm from=3.6u to=3.7u
+meas tran cm_final avg cm from=3.475u to=3.575u
 let cm_deviation = cm - cm_final
 meas tran deviation_ready find cm_deviation at=$&ready_at
-meas tran deviation_final avg cm_deviation from=3.6u to=3.7u
+meas tran deviation_final avg cm_deviation from=3.475u to=3.575u
 let if_cm_error_mv = abs(deviation_ready - deviation_final) * 1000
 let bias_error_pct = 0
 foreach block ref lna balun_cg balun_cs mixer lobuf
   meas tran ready_$block find drop_$block at=$&ready_at
-  meas tran final_$block avg drop_$block from=3.6u to=3.7u
+  meas tran final_$block avg drop_$block from=3.475u to=3.575u
   let bias_error_pct_$block = abs(ready_$block - final_$block) / abs(final_$block) * 100
   if bias_error_pct_$block gt bias_error_pct
     let bias_error_pct = bias_error_pct_$block
@@ -119,8 +119,8 @@ let clamp_lead_ns = (bias_en_fall - if_en_fall) * 1e9
 
 * The vdda current keeps falling for about 3 us after sleep (6.6 uA after 0.2 us,
 * 0.25 uA after 3.6 us at tt), so the sleep current is read 4 us after bias_en falls.
-meas tran sleep_a avg i(vsup_a) from=8.0u to=8.5u
-meas tran sleep_d avg i(vsup_d) from=8.0u to=8.5u
+meas tran sleep_a avg i(vsup_a) from=7.875u to=8.375u
+meas tran sleep_d avg i(vsup_d) from=7.875u to=8.375u
 let pd_ua = -(sleep_a + sleep_d) * 1e6
 
 echo "preset_vddd_first_ua = $preset_vddd_first_ua"

@@ -34,13 +34,15 @@ meas ac lna_gain find lna at=2.44e9
 print lna_peak lna_peak_hz lna_low_hz lna_high_hz lna_gain
 
 * COMPRESSION
+* The tone is read over the last ten RF periods, from 7.9 ns; the small drive has settled
+* to 0.001 dB by 4 ns at every corner and the large one to 0.03 dB (note Run time).
 set wr_singlescale
 set wr_vecnames
-tran 2p 20n 0 2p
+tran 2p 12n 0 2p
 wrdata lna_small.txt v(lna_out)
 alterparam emf=0.1
 reset
-tran 2p 20n 0 2p
+tran 2p 12n 0 2p
 wrdata lna_large.txt v(lna_out)
 .endc
 .end

@@ -324,8 +324,7 @@ def model_runs(folder, parameters):
     def emf(dbm):
         return 2 * math.sqrt(2 * 50 * 1e-3 * 10 ** (dbm / 10))
 
-    # The windows are the transistor runs': one IF period from 20 ns, and 200 ns for the
-    # IF sweep, whose lowest offset has one period in 200 ns. The two-tone run keeps its
+    # The windows are the transistor runs': one IF period from 20 ns. The two-tone run keeps its
     # 200 ns window from 150 ns, because the model's products settle more slowly than the
     # transistors' (0.5 dB at ss_hot from 20 ns, note Run time).
     window_ns = round((SETTLE_S + 1 / IF_HZ) * 1e9)
@@ -344,9 +343,14 @@ def model_runs(folder, parameters):
     figures["band_gain_min_db"], figures["band_gain_max_db"] = min(band), max(band)
     write_curve(folder / "band.csv", "rf_hz,gain_db", zip(BAND_HZ, band))
 
+    # Each offset over its shortest whole-period window: 100 ns from 10 MHz up, 200 ns at 5 MHz
+    def if_window_s(offset):
+        return 1e-7 if abs(offset * 1e-7 - round(offset * 1e-7)) < 1e-9 else 2e-7
+
     response = [measure.gain_db(model(f"model_if{index}.txt", emf=CHAIN_EMF, flo=RF_HZ - offset,
-                                      stop_ns=round((SETTLE_S + 200e-9) * 1e9)),
-                                CHAIN_EMF, offset, SETTLE_S, round(offset * 2e-7)) for index, offset in enumerate(IF_SWEEP_HZ)]
+                                      stop_ns=round((SETTLE_S + if_window_s(offset)) * 1e9)),
+                                CHAIN_EMF, offset, SETTLE_S, round(offset * if_window_s(offset)))
+                for index, offset in enumerate(IF_SWEEP_HZ)]
     figures["if_bw_mhz"] = bandwidth(IF_SWEEP_HZ, response) / 1e6
     write_curve(folder / "if_response.csv", "if_hz,gain_db", zip(IF_SWEEP_HZ, response))
 
