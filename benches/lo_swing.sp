@@ -32,15 +32,18 @@ cif_p if_p 0 0.5p
 cif_n if_n 0 0.5p
 rif if_p if_n 10k
 
+* WINDOW
+* The swing and the common source are read over 20 to 30 ns, 24 LO periods; both are within
+* 0.1 mV of their 50 to 60 ns values at every corner (note Run time).
 .control
 set num_threads=1
 save lop lon xmixer.cs_p xmixer.cs_n
-tran 5p 60n 0 5p
+tran 5p 30n 0 5p
 let lo_diff = v(lop) - v(lon)
-meas tran lo_high max lo_diff from=50n to=60n
-meas tran lo_low min lo_diff from=50n to=60n
-meas tran cs_p_min min v(xmixer.cs_p) from=50n to=60n
-meas tran cs_n_min min v(xmixer.cs_n) from=50n to=60n
+meas tran lo_high max lo_diff from=20n to=30n
+meas tran lo_low min lo_diff from=20n to=30n
+meas tran cs_p_min min v(xmixer.cs_p) from=20n to=30n
+meas tran cs_n_min min v(xmixer.cs_n) from=20n to=30n
 let lo_swing_v = (lo_high - lo_low) / 2
 let quad_cs_min_v = min(cs_p_min, cs_n_min)
 print lo_swing_v quad_cs_min_v

@@ -23,7 +23,7 @@ WAKE_COLUMNS = ("time", "en_v", "ready_v", "drop_ref", "drop_lna", "drop_balun_c
                 "drop_balun_cs", "drop_mixer", "drop_lobuf", "cm")
 BLOCKS = {"drop_ref": "reference", "drop_lna": "LNA", "drop_balun_cg": "balun CG",
           "drop_balun_cs": "balun CS", "drop_mixer": "mixer", "drop_lobuf": "LO buffer"}
-FINAL_S = (4.1e-6, 4.2e-6)                  # same window as the wake bench
+FINAL_S = (3.475e-6, 3.575e-6)              # same window as the wake bench
 LOGIC_V = 0.9
 WAKE_SPAN_US = (1.6, 5.0)
 SIZE_IN = (6.4, 4.0)                        # 640 x 400 px at 100 dpi
@@ -277,7 +277,7 @@ def wake(folder, note):
     ready = rising_crossing(times, table["ready_v"], LOGIC_V, enable, f"{path}: ready_v")
     window = [index for index, time in enumerate(times) if FINAL_S[0] <= time <= FINAL_S[1]]
     if len(window) < 2:
-        raise PlotError(f"{path}: too few points from 4.1 to 4.2 us")
+        raise PlotError(f"{path}: too few points from {FINAL_S[0] * 1e6:g} to {FINAL_S[1] * 1e6:g} us")
 
     figure, (logic, currents, common) = new_figure(
         f"Wake-up at tt (transistor level), ready {(ready - enable) * 1e6:.2f} us after en", TRANSISTOR, note,
