@@ -5,7 +5,7 @@ Three feedback loops set kotrx's bias currents. The reference is a beta
 multiplier, whose loop is positive. The mixer's tail and the LO buffer's tail
 are each a VGS/R current from a replica loop, which is negative feedback around
 two poles. Each loop lies inside a drawn leaf, whose extracted netlist can be
-probed but not cut open, so we judge every loop closed, on the extracted
+probed but not cut open, so every loop is judged closed, on the extracted
 leaves, with ngspice's default trapezoidal integration. A gear run once hid the
 mixer loop's ringing.
 

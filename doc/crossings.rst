@@ -3,8 +3,8 @@ Crossings
 
 The locked corners pair slow transistors with high-corner poly and MIM at
 1.62 V, and fast transistors with low-corner passives at 1.98 V. The
-specification's ranges allow other combinations, and we ran each block's
-shortest bench once at six of them through ``benches/crossings.toml``
+specification's ranges allow other combinations, and each block's shortest
+bench was run once at six of them through ``benches/crossings.toml``
 (``make crossings``), which CI does not run. All five leaves were simulated
 from their extracted layouts, and the control buffers from the kit's own
 layouts.

@@ -144,8 +144,8 @@ Reference and LO buffer drawn
 
 - **The LO swing missed 0.4 V at every corner.** The LO buffer's VGS/R tail gives
   a swing that follows the replica's VGS, which is highest at the slow cold
-  corners, where the quad's own VGS is highest too. Every standard-VT sizing we
-  ran of the LO buffer alone into the extracted mixer (tail current, loads, pair
+  corners, where the quad's own VGS is highest too. Every standard-VT sizing
+  run of the LO buffer alone into the extracted mixer (tail current, loads, pair
   and quad width, bench ``lo_swing`` at the locked corners and the crossings)
   that gave 0.4 V at ff_hot_lv left the quad's common source at 0.48 to 0.49 V at
   ss_lowrc_cold. The quad and the LO buffer's replica are now low-VT devices, the

@@ -233,3 +233,58 @@ not built yet.
      - medium
      - gain_lo passed through as gain_lo AND bias_en, unsynchronised.
      - Not run yet (gain step).
+
+Review of the sign-off speed work and the current budget
+--------------------------------------------------------
+
+The plan's paragraphs on the sign-off in half the time and on the current budget
+were read against the project with all five leaves drawn, before the benches were
+shortened. Finding 21 belongs to the current budget, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A planted fault aimed at a one-corner row with no margin
+     - With lna_mirror_per_finger the model's compression point is -26.91 dBm
+       at tt, -27.59 at ss_cold, -25.20 at ss_hot and -26.71 at ff_hot against
+       the -26.6 dBm row (CI on dfbba52). A one-corner row at tt or ff_hot would
+       sit inside the 0.2 dB that a shortened bench may move the figure, and
+       the current budget changes the mixer that sets compression at ff_hot.
+       Aiming the fault at a current row would be cheaper but would no longer
+       show a circuit fault moving a model figure.
+     - medium
+     - The fault's own row input_compression_ss_cold holds the model's
+       compression point at ss_cold alone, with its reason; input_compression
+       stays at every corner. The fault is rerun once the current budget lands.
+     - lna_mirror_per_finger in ``signoff/kotrx.toml``, in the CI run of the
+       sign-off speed work (note Run time). The rerun after the current budget
+       is not run yet.
+   * - Blocks at their shares still exceed a 5.5 mA total
+     - The four signal shares add to 5.5 mA, and the reference (0.12 mA) and
+       the VGS/R branches of the mixer and LO buffer (0.17 and 0.14 mA) lie
+       outside them, so with the mixer at 1.0 mA and the LO buffer at 1.5 mA
+       the macro still draws about 5.6 mA.
+     - medium
+     - The row is the plan's 5.7 mA total (the shares plus 0.2 mA for the
+       reference and branches), with each block's current printed at every
+       corner.
+     - Not run yet (current budget).
+   * - Shortened windows checked at the corner that settles fastest
+     - IIP3's worst corner is tt, which settles fastest. Starting the 200 ns
+       two-tone window 10 ns after the operating point changes IIP3 by
+       -0.04 dB at tt but -0.30 dB at ss_cold and -0.64 dB at ss_hot, whose IF
+       pole is lowest; 20 ns gives -0.01, -0.03 and -0.05 dB (the two-tone
+       waveforms of the CI run on dfbba52). A check at the worst corner alone
+       would accept 10 ns.
+     - medium
+     - Every shortened bench is compared with its long run at every corner
+       that it runs, and the two-tone window starts at 20 ns.
+     - The before-and-after table of the note Run time, at every corner of
+       chain, iip3, loops, wake and model. The comparison after the current
+       budget moves the IF pole is not run yet.

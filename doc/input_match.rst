@@ -16,7 +16,7 @@ that wT*Ls lands where the coil losses leave room for it.
 Numbers at 2.44 GHz
 -------------------
 
-We use w0 = 2*pi*2.44 GHz = 1.533e10 rad/s. The device values are from the
+Here w0 = 2*pi*2.44 GHz = 1.533e10 rad/s. The device values are from the
 operating point of kotrx_lna at the typical corner, with the balun attached
 (``scripts/blockrun benches/blocks/lna_s11.sp tt``, schematic).
 

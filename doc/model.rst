@@ -59,7 +59,8 @@ block is loaded by its real next stage and fed by the real reference.
      - Port, Cdc and coils, LNA loaded by the balun
      - Gain at 2.44 GHz, f0 and Q from the peak and half-power points of an
        .ac sweep, IIP3 from the gain lost at -16 dBm against -40 dBm (single
-       tone transient), LNA output noise and its source part (.noise)
+       tone transients of 12 ns, read over the last ten RF periods), LNA output
+       noise and its source part (.noise)
    * - ``balun.sp``
      - Balun driven at lna_out, loaded by the mixer, quad at a DC state
      - Gain (.ac), IIP3 (0.2 V against 10 mV peak), IF pole (test current at
@@ -70,19 +71,24 @@ block is loaded by its real next stage and fed by the real reference.
      - Mixer driven differentially at the balun's outputs, LO 2.430 GHz
        through the LO buffer
      - Conversion gain at 10 MHz and IIP3 (0.3 V against 10 mV peak
-       differential), 300 ns transients
+       differential), each drive a 120 ns transient read over one IF period
+       from 20 ns; the large drive runs from a copy of the deck
    * - ``wake.sp``
      - Reference released at 0.1 us with every block attached, fast for
        16 cycles, LO static, IF clamped
      - Delay and time constant of each block's current, fitted at its last
        50 % and 1 % errors, the sleep time constant, the mixer's load drop
 
+The six transistor runs (the four decks, the mixer's copy at the large drive and
+the chain) go side by side, one ngspice thread each, before the model is fitted.
 The noise figure is the Friis sum at lna_out, (LNA noise + noise after the
 LNA) / source noise. The bench then compiles the model with these values,
 runs it on the chain's case (2.440 GHz at -40 dBm, LO 2.430 GHz), and prints
 gain_error_db against a chain transient that it runs itself on the same cells.
 The chain deck is ``benches/chain.sp`` with the corner's cells in place of the
-schematics, and both gains come from the same Fourier measurement.
+schematics, run with ``open_only`` set so that it leaves out the clamp row's run
+with the IF clamped, and both gains come from the same Fourier measurement, one
+IF period from 20 ns.
 
 Records from the model
 ----------------------
@@ -90,14 +96,20 @@ Records from the model
 Longer records run on the model in the same bench, at every corner:
 
 - the compression curve from -40 to -5 dBm, with the input 1 dB compression
-  point (p1db_dbm, row input_compression);
+  point (p1db_dbm, rows input_compression at every corner and
+  input_compression_ss_cold);
 - the conversion gain over 2.402 to 2.480 GHz (band_gain_min_db and
   band_gain_max_db);
 - the IF response from 5 to 300 MHz (if_bw_mhz);
 - a two-tone IIP3 at 2.440 and 2.445 GHz (iip3_dbm), the iip3 bench's case.
 
 Their curves are left in the run folder (compression.csv, band.csv,
-if_response.csv) for the datasheet plots.
+if_response.csv) for the datasheet plots. The model's runs use the transistor
+runs' windows: one IF period from 20 ns, and at each offset of the IF response
+its shortest whole-period window (200 ns at 5 MHz, 100 ns above). The two-tone
+run alone keeps its 200 ns window from 150 ns: the model's products settle more
+slowly than the transistors', and from 20 ns its IIP3 reads up to 0.5 dB high
+at ss_hot (the model's two-tone records of the CI run on dfbba52).
 
 The input_compression row holds the model's compression point at -26.6 dBm or
 above. A front end that is exactly cubic compresses 9.6 dB below its IIP3, so
@@ -110,7 +122,12 @@ fresh clone of commit dfbba52 it moved the compression point to -26.91 dBm at
 tt (from -24.21), -27.59 at ss_cold (from -23.82), -25.20 at ss_hot (from
 -22.07) and -26.71 at ff_hot (from -24.87), so the row fails at tt, ss_cold and
 ff_hot. The LNA's gain at 2.44 GHz rose from 9.0 to 12.5 at tt in the fault's
-block run.
+block run. Since commit ffc55da the fault is aimed at the row
+input_compression_ss_cold, the same figure and limit at ss_cold alone, so the
+sign-off reruns the model bench at one corner instead of four (note Run time).
+In ``signoff run signoff/kotrx.toml --only faults`` on commit 0a7fd6b it moved
+the compression point at ss_cold to -27.59 dBm, 0.99 dB below the row, with the
+LNA's gain at 11.6 against 7.4 without it (ss_cold block runs).
 
 Limits of the model
 -------------------

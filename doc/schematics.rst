@@ -77,7 +77,7 @@ netlist, and leaves its logs in build/schematic_compare. ``make
 schematic-compare`` runs it with an optional ``REVISION=``. It is not part of
 CI.
 
-We ran ``make schematic-compare`` on commit 0d75601 against 8568a67. Every
+``make schematic-compare`` was run on commit 0d75601 against 8568a67. Every
 figure is from the xschem netlists, none from layout.
 
 .. list-table::

@@ -3,8 +3,8 @@ Supply rejection over 100 seeds
 
 The specification holds the vdda-to-differential-IF transfer at 1 MHz to
 -40 dB at every corner, and the sign-off judges it on eight fixed-seed mismatch
-samples. We set ourselves a design target of -46 dB for the worst of those eight
-at every corner, and run 100 seeds at tt and at ss_cold, the worst corner of the
+samples. The project's design target is -46 dB for the worst of those eight
+at every corner, and 100 seeds run at tt and at ss_cold, the worst corner of the
 eight-sample row, with ``make psrr-seeds``. Every leaf is simulated from its
 extracted layout and the control buffers from the kit's own layouts. Each
 figure is the worse of the quad's two DC states.
@@ -52,8 +52,8 @@ On commit cc87827 the same runs gave -45.9 dB at tt and -43.6 dB at ss_cold for
 the worst of 100, with 15 seeds above -46 dB at ss_cold. Between the two, the
 mixer's bias loop was recompensated (MI 4/2 um, 3.6 pF on rep_d, MS 48 um), the
 quad became low VT with 1.0 kohm loads, the LO buffer was resized, and the
-reference and LO buffer were drawn. We have not traced which of these moved
-the tail, and seeds land on other devices once the netlists change.
+reference and LO buffer were drawn. Which of these moved the tail has not
+been traced, and seeds land on other devices once the netlists change.
 
 How it got there
 ----------------
