@@ -80,7 +80,8 @@ block is loaded by its real next stage and fed by the real reference.
        50 % and 1 % errors, the sleep time constant, the mixer's load drop
 
 The six transistor runs (the four decks, the mixer's copy at the large drive and
-the chain) go side by side, one ngspice thread each, before the model is fitted.
+the chain) go side by side, two at a time and the longest first, one ngspice
+thread each, before the model is fitted.
 The noise figure is the Friis sum at lna_out, (LNA noise + noise after the
 LNA) / source noise. The bench then compiles the model with these values,
 runs it on the chain's case (2.440 GHz at -40 dBm, LO 2.430 GHz), and prints

@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Model bench: block runs at the corner, the model's parameters, the model in Icarus, and the
 transistor chain at the same corner to compare it with. The transistor runs go side by side,
-one ngspice thread each."""
+two at a time, one ngspice thread each."""
 
 import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -22,6 +23,11 @@ LNA_EMF = (6.32456e-3, 0.1)     # small and large drive of the LNA deck
 BALUN_AMP = (10e-3, 0.2)
 MIXER_AMP = (5e-3, 0.15)        # each side, so the differential drive is twice this
 SETTLE_S = 20e-9                # from the operating point to the start of every window
+# signoff counts this bench as one core while it runs four corners among seven other
+# benches, so two decks at a time: with six at once the CI run on 2d68214 had about
+# thirty ngspice processes on eight cores, and the wake bench beside them took a third
+# more CPU time (note Run time).
+DECKS_AT_ONCE = 2
 RF_HZ = 2.44e9
 IF_HZ = 10e6
 FOLDING = math.pi ** 2 / 8
@@ -197,24 +203,24 @@ def run(command, folder, log):
 
 
 def spice(decks, folder):
-    """Run the decks side by side, one ngspice thread each, and wait for all of them."""
-    started = []
-    for deck in decks:
+    """Run the decks side by side, DECKS_AT_ONCE at a time in the order given, one ngspice
+    thread each, and wait for all of them."""
+
+    def one(deck):
         log = folder / (Path(deck).stem + ".log")
-        handle = open(log, "w")
-        started.append((deck, log, handle, subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
-                                                            stdout=handle, stderr=subprocess.STDOUT)))
-    problems = []
-    for deck, log, handle, process in started:
-        status = process.wait()
-        handle.close()
+        with open(log, "w") as handle:
+            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+                                    stdout=handle, stderr=subprocess.STDOUT).returncode
         lines = log.read_text().splitlines()
-        if status != 0:
-            problems.append(f"ngspice -b {deck} exited with {status}\n" + "\n".join(lines[-20:]))
+        problems = [f"ngspice -b {deck} exited with {status}\n" + "\n".join(lines[-20:])] if status != 0 else []
         for line in lines:
             lowered = line.lower()
             if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
                 problems.append(f"{deck}: {line.strip()}")
+        return problems
+
+    with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
+        problems = [problem for found in pool.map(one, decks) for problem in found]
     if problems:
         raise MeasureError("\n".join(problems))
 
@@ -364,7 +370,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         prepare(folder)
-        spice(["lna.sp", "balun.sp", "mixer.sp", "mixer_large.sp", "wake.sp", "chain.sp"], folder)
+        # longest first: chain 70 s, balun 60, each mixer drive 45, LNA 20, wake 10 (tt, alone)
+        spice(["chain.sp", "balun.sp", "mixer_large.sp", "mixer.sp", "lna.sp", "wake.sp"], folder)
         parameters = block_parameters(folder)
         # An expanding block has no finite IIP3 and is modelled as linear.
         for name, value in parameters.items():
