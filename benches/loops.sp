@@ -151,8 +151,9 @@ foreach percent 100 80 120
   end
 
   * Step response under the default trapezoidal integration
-  * The mixer's step at 20 ns is within 0.02 % of its final value 140 ns later; the LO
-  * buffer's, at 220 ns, within 0.03 % 50 ns later (note Run time).
+  * The mixer's step at 20 ns is read 140 to 190 ns after it, as it always was; the LO
+  * buffer's, at 220 ns, from 50 ns after it, when it is within 0.03 % of its value
+  * 140 ns after it at every corner (note Run time).
   tran 20p 300n 0 20p
   let mixer_tail = v(xmixer.sp) + v(xmixer.sn) - 2 * v(xmixer.tail)
   let lobuf_tail = v(vdda) - v(xlobuf.top)

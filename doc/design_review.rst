@@ -262,9 +262,9 @@ shortened. Finding 21 belongs to the current budget, which is not built yet.
      - The fault's own row input_compression_ss_cold holds the model's
        compression point at ss_cold alone, with its reason; input_compression
        stays at every corner. The fault is rerun once the current budget lands.
-     - lna_mirror_per_finger in ``signoff/kotrx.toml``, in the CI run of the
-       sign-off speed work (note Run time). The rerun after the current budget
-       is not run yet.
+     - lna_mirror_per_finger in ``signoff/kotrx.toml``: caught at ss_cold in
+       CI on commit 0ee013c (-27.59 dBm, note Run time). The rerun after the
+       current budget is not run yet.
    * - Blocks at their shares still exceed a 5.5 mA total
      - The four signal shares add to 5.5 mA, and the reference (0.12 mA) and
        the VGS/R branches of the mixer and LO buffer (0.17 and 0.14 mA) lie
@@ -286,5 +286,5 @@ shortened. Finding 21 belongs to the current budget, which is not built yet.
      - Every shortened bench is compared with its long run at every corner
        that it runs, and the two-tone window starts at 20 ns.
      - The before-and-after table of the note Run time, at every corner of
-       chain, iip3, loops, wake and model. The comparison after the current
+       chain, iip3, loops, wake, model and lo_swing. The comparison after the current
        budget moves the IF pole is not run yet.

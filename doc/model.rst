@@ -126,9 +126,10 @@ ff_hot. The LNA's gain at 2.44 GHz rose from 9.0 to 12.5 at tt in the fault's
 block run. Since commit ffc55da the fault is aimed at the row
 input_compression_ss_cold, the same figure and limit at ss_cold alone, so the
 sign-off reruns the model bench at one corner instead of four (note Run time).
-In ``signoff run signoff/kotrx.toml --only faults`` on commit 0a7fd6b it moved
-the compression point at ss_cold to -27.59 dBm, 0.99 dB below the row, with the
-LNA's gain at 11.6 against 7.4 without it (ss_cold block runs).
+In CI's sign-off run on a fresh clone of commit 0ee013c it moved the
+compression point at ss_cold to -27.59 dBm (-23.81 without it), 0.99 dB below
+the row, with the LNA's gain at 11.6 against 7.4 without it (ss_cold block
+runs).
 
 Limits of the model
 -------------------

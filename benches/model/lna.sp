@@ -34,8 +34,9 @@ meas ac lna_gain find lna at=2.44e9
 print lna_peak lna_peak_hz lna_low_hz lna_high_hz lna_gain
 
 * COMPRESSION
-* The tone is read over the last ten RF periods, from 7.9 ns; the small drive has settled
-* to 0.001 dB by 4 ns at every corner and the large one to 0.03 dB (note Run time).
+* The tone is read over the last ten RF periods, from 7.9 ns, where the small drive is
+* within 0.002 dB and the large one within 0.03 dB of its reading from 15.9 ns at every
+* corner (note Run time).
 set wr_singlescale
 set wr_vecnames
 tran 2p 12n 0 2p

@@ -32,7 +32,7 @@ rif if_p if_n 10k
 
 * WINDOW
 * One IF period from 20 ns after the operating point; the mixer's gain has settled to
-* 0.001 dB by 15 ns at every corner (note Run time). The model bench runs this deck at
+* 0.002 dB by 15 ns at every corner (note Run time). The model bench runs this deck at
 * the small drive and a copy of it at the large drive, side by side.
 .control
 set wr_singlescale

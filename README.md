@@ -32,28 +32,26 @@ pd inverter extracted from the kit's own layouts. Only the sequencer's gates sta
 schematics, so `signoff` labels the rows whose bench holds them (wake, sleep and
 power-up) "on the schematic".
 
-Figures come from `signoff sim signoff/kotrx.toml` with every bench at every
-corner on commit e27ae54 on 2026-12-23 (the sequencer rows from the seq and flow
-benches of the same commit). The model rows come from the real-number model
-with its parameters from block runs at the corner (note Real-number model in
-`doc/`), and the sequencer rows from Icarus and the OpenROAD flow, which have no
-corner. The schematic column repeats each analog row at its worst extracted
-corner from the same command with `--schematic` on the same commit. CI (`bash
-.ci/run` on a fresh clone of commit dfbba52, whose circuits and benches are the
-same, with an empty HOME) gave the same figures row for row and ended SIGNOFF
-PASS on both configurations, in 38.5 minutes wall and 166 CPU-minutes on 8
-cores. Active power
+Figures come from CI's sign-off run (`bash .ci/run` on a fresh clone of commit
+0ee013c on 2026-12-24, with an empty HOME), which ended SIGNOFF PASS on both
+configurations in 11 minutes 19 seconds wall and 65 CPU-minutes on 8 cores. The
+model rows come from the real-number model with its parameters from block runs
+at the corner (note Real-number model in `doc/`), and the sequencer rows from
+Icarus and the OpenROAD flow, which have no corner. The schematic column repeats
+each analog row at its worst extracted corner from `signoff sim
+signoff/kotrx.toml --schematic` of every bench on commit e27ae54, whose benches
+still read the longer windows that the note Run time compares. Active power
 away from tt is not judged and comes from the same chain runs. Rows marked own
 are the project's, the others are the specification's.
 
 | Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner | State |
 |---|---|---|---|---|---|---|---|---|
 | function_tt | chain.gain_db | >= 18 dB, tt | 25.08 | | | | 25.53 | met |
-| gain | chain.gain_db | >= 18 dB | 25.08 | 23.98 | 22.32 | 25.37 | 23.72 (ss_hot) | met |
+| gain | chain.gain_db | >= 18 dB | 25.08 | 23.99 | 22.32 | 25.37 | 23.72 (ss_hot) | met |
 | active_power | chain.power_mw | <= 20 mW, tt | 13.09 | 9.67 | 10.46 | 18.58 | 12.97 (tt) | met |
 | noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.40 | 7.87 | 8.31 | 5.36 | 7.72 (ss_hot) | met |
 | s11 | s11.s11_max_db | <= -9 dB | -17.51 | -12.09 | -12.60 | -15.81 | -15.44 (ss_cold) | met |
-| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -13.86 | -12.60 | -11.83 | | -14.13 (tt) | met |
+| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -13.86 | -12.63 | -11.88 | | -14.13 (tt) | met |
 | supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -47.99 | -46.11 | -46.75 | -49.85 | -46.24 (ss_cold) | met |
 | wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | 1.691 (ss_cold) | met |
 | wake_bias | wake.bias_error_pct | <= 2 % | 0.0035 | 0.0044 | 0.0045 | 0.0020 | 0.0021 (ss_hot) | met |
@@ -61,22 +59,23 @@ are the project's, the others are the specification's.
 | sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.942 | 0.731 | met |
 | startup | startup.iref_min_ua | >= 5 uA | 20.09 | 12.30 | 18.62 | 31.75 | 12.38 (ss_cold) | met |
 | stability | stability.mu_min | >= 1 | 1.074 | 1.086 | 1.090 | 1.064 | 1.071 (ff_hot) | met |
-| model_gain | model.gain_error_db | <= 1 dB | 0.064 | 0.062 | 0.063 | 0.077 | 0.011 (ff_hot) | met |
+| model_gain | model.gain_error_db | <= 1 dB | 0.055 | 0.050 | 0.050 | 0.069 | 0.011 (ff_hot) | met |
 | sequencer_bench | seq.failures | 0 | 0 | | | | | met |
 | sequencer_setup | flow.setup_slack_ns, slow corner | >= 0 ns | 4.34 | | | | | met |
 | sequencer_hold | flow.hold_slack_ns, fast corner | >= 0 ns | 0.158 | | | | | met |
 | sequencer_route | flow.violations | 0 | 0 | | | | | met |
 | if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 69.6 | 60.6 | 58.0 | 81.8 | 70.6 (ss_hot) | met |
 | lo_swing (own) | chain.lo_swing_v | >= 0.4 V | 0.565 | 0.628 | 0.559 | 0.504 | 0.506 (ff_hot) | met |
-| clamp (own) | clamp.clamp_db | >= 30 dB | 42.94 | 36.86 | 39.53 | 44.25 | 37.14 (ss_cold) | met |
+| clamp (own) | chain.clamp_db | >= 30 dB | 42.94 | 36.85 | 39.53 | 44.25 | 37.14 (ss_cold) | met |
 | mixer_loop_peaking (own) | loops.mixer_peaking_db | <= 2.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | lobuf_loop_peaking (own) | loops.lobuf_peaking_db | <= 2.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | mixer_loop_target (own, stretch) | loops.mixer_peaking_db | <= 0.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | lobuf_loop_target (own, stretch) | loops.lobuf_peaking_db | <= 0.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | reference_loop_gain (own) | loops.bias_loop_gain | <= 0.8 | 0.654 | 0.622 | 0.658 | 0.683 | 0.685 (ff_hot) | met |
 | reference_loop_peaking (own) | loops.bias_peaking_db | <= 0.1 dB | 0 | 0 | 0 | 0 | 0 | met |
-| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.806 | 0.536 | 0.624 | 1.080 | 0.523 (ss_cold) | met |
-| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.21 | -23.82 | -22.07 | -24.87 | -24.20 (ff_hot) | met |
+| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.805 | 0.536 | 0.623 | 1.079 | 0.523 (ss_cold) | met |
+| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.20 | -23.81 | -22.06 | -24.86 | -24.20 (ff_hot) | met |
+| input_compression_ss_cold (own) | model.p1db_dbm, ss_cold alone (the LNA-mirror fault's row) | >= -26.6 dBm | | -23.81 | | | | met |
 | power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.34 | 0.31 | 0.55 | 0.98 | 0.57 (ff_hot) | met |
 | sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (tt) | met |
 
@@ -84,10 +83,10 @@ The model's gain against the transistor chain that the model bench runs itself:
 
 | Corner | Chain (extracted) | Model | Error |
 |---|---|---|---|
-| tt | 25.08 dB | 25.15 dB | 0.064 dB |
-| ss_cold | 23.98 dB | 24.05 dB | 0.062 dB |
-| ss_hot | 22.32 dB | 22.38 dB | 0.063 dB |
-| ff_hot | 25.37 dB | 25.44 dB | 0.077 dB |
+| tt | 25.08 dB | 25.14 dB | 0.055 dB |
+| ss_cold | 23.99 dB | 24.03 dB | 0.050 dB |
+| ss_hot | 22.32 dB | 22.37 dB | 0.050 dB |
+| ff_hot | 25.37 dB | 25.44 dB | 0.069 dB |
 
 The loop rows are the worst of each loop at its bias current and 20 % either
 side. No loop peaks at any corner, the reference's loop gain stays below 0.69,
@@ -100,7 +99,7 @@ the schematic's S11 is worst at ff_hot (-12.43 dB) while the extracted one is
 worst at ss_cold. The six crossing corners outside the lock are recorded in the
 note Crossings, the supply rejection over 100 seeds in the note Supply
 rejection over 100 seeds, and every loop's figures in the note Bias loops (all
-in `doc/`). The supply rejection meets our own design target of -46 dB for the
+in `doc/`). The supply rejection meets the project's design target of -46 dB for the
 worst of eight samples at every corner, by 0.1 dB at ss_cold, and one seed of
 100 at ss_cold misses it (-45.5 dB).
 

@@ -76,7 +76,9 @@ Source column, extracted means that all five leaves were simulated from their
 extracted layouts (Magic, capacitance only) and the kit's control cells from the
 kit's layouts. The wake-up and sleep rows also hold the sequencer's gates, which
 are simulated from their schematics. Model means the real-number model with its
-parameters from block runs at the same corner.
+parameters from block runs at the same corner. The benches' windows were
+shortened after this run; in CI's sign-off run on commit 0ee013c every figure is
+within the tolerances of the note Run time of the one given here.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
