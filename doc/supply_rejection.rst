@@ -46,7 +46,10 @@ No seed misses the specification's -40 dB. The eight-sample row reads
 of every bench on the same commit), so the design target of -46 dB for the
 worst of the eight is met at every corner and is off the pending list. The
 margin is thin: at ss_cold the worst of the eight is 0.1 dB inside the target,
-and one seed of the hundred (seed 61, -45.5 dB) lies outside it.
+and one seed of the hundred (seed 61, -45.5 dB) lies outside it. CI's sign-off
+run on commit 0ee013c (same leaves, psrr bench unchanged) confirms the worst of
+the eight at every corner: -47.99 dB at tt, -46.11 at ss_cold, -46.75 at ss_hot
+and -49.85 at ff_hot.
 
 On commit cc87827 the same runs gave -45.9 dB at tt and -43.6 dB at ss_cold for
 the worst of 100, with 15 seeds above -46 dB at ss_cold. Between the two, the
