@@ -209,6 +209,17 @@ Sleep current
   larger tail mirror (47:1 from 30:1, MP3 1.5 times wider) raises the residue
   that the sleep row reads 4 us after sleep.
 
+Sign-off run time
+-----------------
+
+- **A model bench six decks wide.** With the windows shortened, the model bench
+  first ran its six transistor decks at once. signoff counts a bench as one
+  core, so with four corners of it among seven other benches up to about thirty
+  ngspice processes shared eight cores: the wake bench beside them took 350 to
+  370 s a corner instead of 262 to 272 s, and CI on 2d68214 took 78.8
+  CPU-minutes against the plan's 75. Two decks at a time, longest first, brought
+  CI on 0ee013c to 65.3 CPU-minutes and 11 min 19 s (note Run time).
+
 Layout and extraction
 ---------------------
 
