@@ -207,17 +207,13 @@ def spice(decks, folder):
     thread each, and wait for all of them."""
 
     def one(deck):
-        log = folder / (Path(deck).stem + ".log")
-        with open(log, "w") as handle:
-            status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                    stdout=handle, stderr=subprocess.STDOUT).returncode
-        lines = log.read_text().splitlines()
-        problems = [f"ngspice -b {deck} exited with {status}\n" + "\n".join(lines[-20:])] if status != 0 else []
-        for line in lines:
-            lowered = line.lower()
-            if lowered.startswith("error") or "measure" in lowered and "failed" in lowered:
-                problems.append(f"{deck}: {line.strip()}")
-        return problems
+        log = Path(deck).stem + ".log"
+        try:
+            run(["ngspice", "-b", str(deck)], folder, log)
+        except MeasureError as error:
+            return [str(error)]
+        return [f"{deck}: {line.strip()}" for line in (folder / log).read_text().splitlines()
+                if line.lower().startswith("error") or "measure" in line.lower() and "failed" in line.lower()]
 
     with ThreadPoolExecutor(DECKS_AT_ONCE) as pool:
         problems = [problem for found in pool.map(one, decks) for problem in found]
