@@ -33,7 +33,7 @@ xlg rf_cdc rf_gate kotrx_coil l={lg_coil}
 xls rf_source 0 kotrx_coil l={ls_coil}
 xld vdda lna_out kotrx_coil l={ld_coil}
 
-xdut vdda 0 rf_gate rf_source lna_out lop lon if_p if_n fast if_en ib_lna ib_balun ib_mixer kotrx_core
+xdut vdda 0 rf_gate rf_source lna_out lop lon if_p if_n fast if_en ib_lna ib_balun ib_mixer 0 kotrx_core
 
 * IF LOAD
 cif_p if_p 0 0.5p

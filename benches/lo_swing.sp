@@ -19,7 +19,7 @@ vlo_n lo_n_s 0 sin(1.1 -0.2 2.43e9)
 rlo_p lo_p_s lo_p 50
 rlo_n lo_n_s lo_n 50
 
-xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf kotrx_lobuf
+xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf 0 kotrx_lobuf
 cw_lop lop 0 20f
 cw_lon lon 0 20f
 
@@ -27,7 +27,7 @@ cw_lon lon 0 20f
 rrf_p rf_p 0 500
 rrf_n rf_n 0 500
 vif_en if_en 0 {vdd}
-xmixer vdda 0 rf_p rf_n lop lon if_p if_n if_en ib_mixer kotrx_mixer
+xmixer vdda 0 rf_p rf_n lop lon if_p if_n if_en ib_mixer 0 kotrx_mixer
 cif_p if_p 0 0.5p
 cif_n if_n 0 0.5p
 rif if_p if_n 10k

@@ -38,7 +38,7 @@ fscale 0 xbias.rs vmeter_mixer 0
 rrf_p rfp 0 500
 rrf_n rfn 0 500
 vif_en if_en 0 {vdd}
-xmixer vdda 0 rfp rfn lop lon if_p if_n if_en ib_m kotrx_mixer
+xmixer vdda 0 rfp rfn lop lon if_p if_n if_en ib_m 0 kotrx_mixer
 cif_p if_p 0 0.5p
 cif_n if_n 0 0.5p
 rif if_p if_n 10k
@@ -47,7 +47,7 @@ rif if_p if_n 10k
 vlo lo_s 0 1.1
 rlo_p lo_s lo_p 50
 rlo_n lo_s lo_n 50
-xlobuf vdda 0 lo_p lo_n lop lon ib_l kotrx_lobuf
+xlobuf vdda 0 lo_p lo_n lop lon ib_l 0 kotrx_lobuf
 cw_lop lop 0 20f
 cw_lon lon 0 20f
 

@@ -9,8 +9,8 @@ xls rf_source vss kotrx_coil l={ls_coil}
 xld vdda lna_out kotrx_coil l={ld_coil}
 
 * SIGNAL PATH
-xcore vdda vss rf_gate rf_source lna_out lop lon if_p if_n fast_a if_en_a ib_lna ib_balun ib_mixer kotrx_core
-xlobuf vdda vss lo_p lo_n lop lon ib_lobuf kotrx_lobuf
+xcore vdda vss rf_gate rf_source lna_out lop lon if_p if_n fast_a if_en_a ib_lna ib_balun ib_mixer pd kotrx_core
+xlobuf vdda vss lo_p lo_n lop lon ib_lobuf pd kotrx_lobuf
 xbias vdda vss pd ib_lna ib_balun ib_mixer ib_lobuf kotrx_bias
 
 * CONTROL INPUTS

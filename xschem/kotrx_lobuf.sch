@@ -18,7 +18,7 @@ T {to the quad gates} 2760 -300 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 1 {name=MB0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 80 200 80 230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MB1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 280 200 280 230 {}
 N 80 230 80 400 {}
 N 280 230 280 400 {}
@@ -37,15 +37,15 @@ N 280 -640 400 -640 {}
 N 400 -640 400 -700 {}
 N 280 -670 280 170 {}
 C {lab_wire.sym} 280 -300 1 0 {name=l1 lab=pbias}
-T {ib copied 1:1 into the replica} -60 280 0 0 0.25 0.25 {}
+T {ib copied 1:2 into the replica} -60 280 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 200 0 1 {name=MR L=0.15 W=2.3 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 200 0 1 {name=MR L=0.15 W=0.9 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 520 200 520 230 {}
 N 520 230 520 400 {}
 N 520 -670 520 170 {}
 C {lab_wire.sym} 520 -400 1 0 {name=l2 lab=rep_d}
 T {quad replica: low VT like the quad,
-8.6 uA/um as its on switch} 440 280 0 0 0.25 0.25 {}
+11 uA/um as its on switch} 440 280 0 0 0.25 0.25 {}
 N 420 -200 520 -200 {}
 N 520 -200 720 -200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -140 0 0 {name=CR W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -95,22 +95,22 @@ N 1000 0 560 0 {}
 N 560 0 560 200 {}
 T {VGS/R, about 20 uA} 1020 160 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP3 L=0.5 W=48 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -700 0 0 {name=MP3 L=0.5 W=32 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 N 1220 -700 1220 -730 {}
 N 1220 -730 1220 -800 {}
 C {lab_pin.sym} 1180 -700 0 0 {name=l9 lab=ref_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=MN0 L=0.3 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 200 0 1 {name=MN0 L=0.3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1220 200 1220 230 {}
 N 1220 230 1220 400 {}
 N 1220 -670 1220 170 {}
 C {lab_wire.sym} 1220 -300 1 0 {name=l10 lab=tail_g}
 N 1220 140 1300 140 {}
 N 1300 140 1300 200 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MT L=0.3 W=280 nf=28 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2440 200 0 0 {name=MT L=0.3 W=128 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2460 200 2460 230 {}
 N 2460 230 2460 400 {}
 N 1260 200 2420 200 {}
-T {3 x MPR into MN0, 47 x MN0: 2.6 mA} 2500 250 0 0 0.25 0.25 {}
+T {two MPR into MN0, one finger of MT: 1.3 mA} 2500 250 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 2320 -100 0 0 {name=M1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -100 0 1 {name=M2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -125,15 +125,15 @@ N 2580 -70 2580 -20 {}
 N 2460 170 2460 -20 {}
 C {lab_wire.sym} 2460 60 1 0 {name=l12 lab=tail}
 T {switches fully at 0.4 V pk diff} 2320 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=0.55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=2.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 -300 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=0.55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=2.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -300 0 1 {name=l14 lab=vss}
 N 2340 -270 2340 -130 {}
 N 2580 -270 2580 -130 {}
 N 2340 -240 2880 -240 {}
 N 2580 -200 2880 -200 {}
-T {0.50 to 0.63 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
+T {0.45 to 0.61 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
 N 2340 -330 2340 -400 {}
 N 2580 -330 2580 -400 {}
 N 1410 -400 3510 -400 {}
@@ -203,3 +203,35 @@ C {lab_pin.sym} 3490 -520 0 0 {name=l31 lab=vss}
 N 3510 -800 3510 -550 {}
 N 3510 -490 3510 -400 {}
 T {6.3 ohm in 16 strips, reads the pair current} 1410 -610 0 0 0.25 0.25 {}
+
+C {ipin.sym} -300 -400 0 0 {name=p13 lab=pd}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -500 0 0 {name=MPDP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -80 -500 -80 -530 {}
+N -80 -530 -80 -800 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -300 0 0 {name=MPDN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -80 -300 -80 -270 {}
+N -80 -270 -80 400 {}
+N -80 -470 -80 -330 {}
+N -120 -500 -120 -300 {}
+N -300 -400 -120 -400 {}
+C {lab_wire.sym} -80 -400 1 0 {name=l50 lab=pd_b}
+T {pd inverted for the pull-ups} -240 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -550 0 0 {name=MUB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 200 -550 200 -580 {}
+N 200 -580 200 -800 {}
+N 200 -520 200 -500 {}
+N 200 -500 280 -500 {}
+C {lab_pin.sym} 160 -550 0 0 {name=l51 lab=pd_b}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -580 0 0 {name=MUR L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 680 -580 680 -610 {}
+N 680 -610 680 -800 {}
+N 680 -550 680 -500 {}
+N 680 -500 760 -500 {}
+C {lab_pin.sym} 640 -580 0 0 {name=l52 lab=pd_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=MDT L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1140 0 1140 30 {}
+N 1140 30 1140 400 {}
+N 1140 -30 1140 -60 {}
+N 1140 -60 1220 -60 {}
+C {lab_pin.sym} 1100 0 0 0 {name=l53 lab=pd}
+T {asleep, mirror gates to their off rails at once} 560 -880 0 0 0.25 0.25 {}

@@ -22,7 +22,7 @@ N -300 300 3900 300 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 1 {name=MB0 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 80 100 80 130 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 100 0 0 {name=MB1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 100 0 0 {name=MB1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 280 100 280 130 {}
 N 80 130 80 300 {}
 N 280 130 280 300 {}
@@ -41,14 +41,14 @@ N 280 -840 400 -840 {}
 N 400 -840 400 -900 {}
 N 280 -870 280 70 {}
 C {lab_wire.sym} 280 -500 1 0 {name=l1 lab=pbias}
-T {ib copied 1:1 into the replica} -60 180 0 0 0.25 0.25 {}
+T {ib copied 1:2 into the replica} -60 180 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 540 100 0 1 {name=MR L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 540 100 0 1 {name=MR L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 520 100 520 130 {}
 N 520 130 520 300 {}
 N 520 -870 520 70 {}
 C {lab_wire.sym} 520 -600 1 0 {name=l2 lab=rep_d}
-T {VGS reference at 20 uA} 440 180 0 0 0.25 0.25 {}
+T {VGS reference at 10 uA} 440 180 0 0 0.25 0.25 {}
 N 420 -400 520 -400 {}
 N 520 -400 720 -400 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -340 0 0 {name=CR W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -97,7 +97,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MP3 L=0.5 W=32 nf=1 mult=1 mo
 N 1220 -900 1220 -930 {}
 N 1220 -930 1220 -1000 {}
 C {lab_pin.sym} 1180 -900 0 0 {name=l9 lab=ref_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 1 {name=MN0 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 100 0 1 {name=MN0 L=0.5 W=3.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1220 100 1220 130 {}
 N 1220 130 1220 300 {}
 N 1220 -870 1220 70 {}
@@ -108,7 +108,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1380 -900 0 0 {name=MP4 L=0.5 W=16 nf=1 mult=1 mo
 N 1400 -900 1400 -930 {}
 N 1400 -930 1400 -1000 {}
 C {lab_pin.sym} 1360 -900 0 0 {name=l11 lab=ref_p}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 -100 0 0 {name=MG L=0.25 W=1.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 -100 0 0 {name=MG L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 N 1400 -100 1500 -100 {}
 C {lab_pin.sym} 1500 -100 0 1 {name=l12 lab=vss}
 N 1400 -870 1400 -130 {}
@@ -183,17 +183,17 @@ N 2820 -130 2820 -80 {}
 N 1980 -80 2820 -80 {}
 C {lab_wire.sym} 2460 -80 0 0 {name=l31 lab=tail}
 T {degeneration, IIP3 against gain, three strips a side} 1840 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 100 0 0 {name=MT L=0.5 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 100 0 0 {name=MT L=0.5 W=63.75 nf=17 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 100 2400 130 {}
 N 2400 130 2400 300 {}
 N 2400 70 2400 -80 {}
 N 1260 100 2360 100 {}
-T {1 mA, 20 x MN0} 2440 140 0 0 0.25 0.25 {}
+T {two MPR into MN0, one finger of MT: 0.84 mA} 2440 140 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 -480 0 0 {name=Q3 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 -480 0 1 {name=Q4 L=0.15 W=60 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 -480 0 0 {name=Q3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 -480 0 1 {name=Q4 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2000 -480 2120 -480 {}
 N 2240 -480 2120 -480 {}
 C {lab_wire.sym} 2120 -480 0 0 {name=l32 lab=vss}
@@ -218,9 +218,9 @@ C {lab_wire.sym} 2740 -400 0 0 {name=l37 lab=cs_n}
 T {low VT and 60 um keep the common
 source above 0.5 V at every corner} 2880 -500 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RL2 W=1.41 L=3.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -900 0 0 {name=RL2 W=1.41 L=3.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1980 -900 0 0 {name=l38 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2800 -900 0 1 {name=RL1 W=1.41 L=3.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 -900 0 1 {name=RL1 W=1.41 L=3.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2820 -900 0 1 {name=l39 lab=vss}
 N 2000 -930 2000 -1000 {}
 N 2800 -930 2800 -1000 {}
@@ -267,3 +267,35 @@ N 3800 -100 3860 -100 {}
 N 3900 -270 3900 70 {}
 N 3900 -100 3980 -100 {}
 C {lab_pin.sym} 3980 -100 0 1 {name=l44 lab=if_enb}
+
+C {ipin.sym} -300 -600 0 0 {name=p16 lab=pd}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -700 0 0 {name=MPDP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N -80 -700 -80 -730 {}
+N -80 -730 -80 -1000 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -500 0 0 {name=MPDN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N -80 -500 -80 -470 {}
+N -80 -470 -80 300 {}
+N -80 -670 -80 -530 {}
+N -120 -700 -120 -500 {}
+N -300 -600 -120 -600 {}
+C {lab_wire.sym} -80 -600 1 0 {name=l50 lab=pd_b}
+T {pd inverted for the pull-ups} -240 -460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 180 -750 0 0 {name=MUB L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 200 -750 200 -780 {}
+N 200 -780 200 -1000 {}
+N 200 -720 200 -700 {}
+N 200 -700 280 -700 {}
+C {lab_pin.sym} 160 -750 0 0 {name=l51 lab=pd_b}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -780 0 0 {name=MUR L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+N 680 -780 680 -810 {}
+N 680 -810 680 -1000 {}
+N 680 -750 680 -700 {}
+N 680 -700 760 -700 {}
+C {lab_pin.sym} 640 -780 0 0 {name=l52 lab=pd_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 -200 0 0 {name=MDT L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+N 1140 -200 1140 -170 {}
+N 1140 -170 1140 300 {}
+N 1140 -230 1140 -260 {}
+N 1140 -260 1220 -260 {}
+C {lab_pin.sym} 1100 -200 0 0 {name=l53 lab=pd}
+T {asleep, mirror gates to their off rails at once} 560 -1080 0 0 0.25 0.25 {}

@@ -17,14 +17,14 @@ xbalun ib_balun ib_balun 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0
 rrf_p rfp 0 500
 rrf_n rfn 0 500
 vif_en if_en 0 {vdd}
-xmixer vdda 0 rfp rfn lop lon if_p if_n if_en ib_mixer kotrx_mixer_open
+xmixer vdda 0 rfp rfn lop lon if_p if_n if_en ib_mixer pd kotrx_mixer_open
 cif_p if_p 0 0.5p
 cif_n if_n 0 0.5p
 rif if_p if_n 10k
 vlo lo_s 0 1.1
 rlo_p lo_s lo_p 50
 rlo_n lo_s lo_n 50
-xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf kotrx_lobuf_open
+xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf pd kotrx_lobuf_open
 
 * The replica's gate is a pure capacitance, so the series source sees the loop's own
 * impedances on both sides and T = -v(rep_g) / v(mr_gate).

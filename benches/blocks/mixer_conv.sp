@@ -31,8 +31,8 @@ cifn ifn 0 0.5p
 rif ifp ifn 10k
 ven if_en 0 {vdd}
 
-xlo vdda_lo 0 lo_p lo_n lop lon ibl kotrx_lobuf
-xmix vdda_mix 0 rfp rfn lop lon ifp ifn if_en ibm kotrx_mixer
+xlo vdda_lo 0 lo_p lo_n lop lon ibl 0 kotrx_lobuf
+xmix vdda_mix 0 rfp rfn lop lon ifp ifn if_en ibm 0 kotrx_mixer
 
 .options method=gear reltol=1e-4
 .save v(ifp) v(ifn) v(rfp) v(rfn) v(lop) v(lon) v(xmix.cs_p) v(xmix.cs_n) i(vmix_i) i(vlo_i) v(vdda) v(xlo.top)

@@ -28,8 +28,8 @@ cifn ifn 0 0.5p
 rif ifp ifn 10k
 ven if_en 0 {vdd}
 
-xlo vdda 0 lo_p lo_n lop lon ibl kotrx_lobuf
-xmix vdda 0 rfp rfn lop lon ifp ifn if_en ibm kotrx_mixer
+xlo vdda 0 lo_p lo_n lop lon ibl 0 kotrx_lobuf
+xmix vdda 0 rfp rfn lop lon ifp ifn if_en ibm 0 kotrx_mixer
 
 * Differential test current into the transconductor drains. It flows through the on switches into the loads.
 iinp xmix.cs_p 0 dc 0 ac 0.5m

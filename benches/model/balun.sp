@@ -17,8 +17,8 @@ rlo_p lo_p_s lo_p 50
 rlo_n lo_n_s lo_n 50
 
 xbalun vdda 0 lna_out bal_p bal_n ib_balun kotrx_balun
-xmixer vdda 0 bal_p bal_n lop lon if_p if_n vdda ib_mixer kotrx_mixer
-xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf kotrx_lobuf
+xmixer vdda 0 bal_p bal_n lop lon if_p if_n vdda ib_mixer 0 kotrx_mixer
+xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf 0 kotrx_lobuf
 cw_lop lop 0 20f
 cw_lon lon 0 20f
 

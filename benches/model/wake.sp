@@ -20,8 +20,8 @@ rlo_n lo_s lo_n 50
 xbias vdda 0 pd ib_lna ib_balun ib_mixer ib_lobuf kotrx_bias
 xlna vdda 0 rf_gate rf_source lna_out fast ib_lna kotrx_lna
 xbalun vdda 0 lna_out bal_p bal_n ib_balun kotrx_balun
-xmixer vdda 0 bal_p bal_n lop lon if_p if_n 0 ib_mixer kotrx_mixer
-xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf kotrx_lobuf
+xmixer vdda 0 bal_p bal_n lop lon if_p if_n 0 ib_mixer pd kotrx_mixer
+xlobuf vdda 0 lo_p lo_n lop lon ib_lobuf pd kotrx_lobuf
 
 * IF LOAD
 cif_p if_p 0 0.5p
