@@ -34,7 +34,12 @@ signoff: all
 check: test signoff
 
 # SCHEMATICS
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/kotrx_metered.spice
+
+# The analog level with an ammeter in each block's feed, which the benches include
+build/kotrx_metered.spice: spice/kotrx_core.spice spice/kotrx_analog.spice scripts/meter_feeds
+	@mkdir -p build
+	scripts/meter_feeds spice/kotrx_core.spice spice/kotrx_analog.spice $@
 
 # xschem exits without a netlist when HOME has no .xschem, so a private HOME is kept in build/
 build/%.spice: xschem/%.sch xschem/%.sym

@@ -1,8 +1,7 @@
 * Analog top with its supply, control levels and IF load, shared by the benches
 .include ../spice/kotrx_coil.spice
 .include ../spice/kotrx_match.spice
-.include ../spice/kotrx_core.spice
-.include ../spice/kotrx_analog.spice
+.include ../build/kotrx_metered.spice
 .include ../build/kotrx_bias.spice
 .include ../build/kotrx_lna.spice
 .include ../build/kotrx_balun.spice

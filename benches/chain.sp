@@ -21,6 +21,10 @@ set wr_vecnames
 
 * RECEIVING, IF_EN HIGH
 save if_p if_n sup vsup#branch xdut.xcore.xmixer.cs_p xdut.xcore.xmixer.cs_n xdut.lop xdut.lon
+save v.xdut.xcore.vfeed_lna#branch v.xdut.vfeed_lna_load#branch v.xdut.xcore.vfeed_balun#branch
+save v.xdut.xcore.vfeed_mixer#branch v.xdut.vfeed_lobuf#branch v.xdut.vfeed_bias#branch
+save v.xdut.vline_ib_lna#branch v.xdut.vline_ib_balun#branch
+save v.xdut.vline_ib_mixer#branch v.xdut.vline_ib_lobuf#branch
 tran 10p 120n 0 10p
 meas tran supply_a avg i(vsup) from=20n to=120n
 meas tran supply_v avg v(sup) from=20n to=120n
@@ -33,6 +37,28 @@ let power_mw = -supply_a * supply_v * 1000
 let quad_cs_min_v = min(cs_p_min, cs_n_min)
 let lo_swing_v = (lo_high - lo_low) / 2
 print power_mw quad_cs_min_v lo_swing_v
+
+* CURRENTS
+* Each block's vdda feed, the LNA's with its load coil, and the reference's four outputs.
+* The control cells draw only leakage.
+meas tran feed_lna avg i(v.xdut.xcore.vfeed_lna) from=20n to=120n
+meas tran feed_lna_load avg i(v.xdut.vfeed_lna_load) from=20n to=120n
+meas tran feed_balun avg i(v.xdut.xcore.vfeed_balun) from=20n to=120n
+meas tran feed_mixer avg i(v.xdut.xcore.vfeed_mixer) from=20n to=120n
+meas tran feed_lobuf avg i(v.xdut.vfeed_lobuf) from=20n to=120n
+meas tran feed_bias avg i(v.xdut.vfeed_bias) from=20n to=120n
+meas tran line_lna avg i(v.xdut.vline_ib_lna) from=20n to=120n
+meas tran line_balun avg i(v.xdut.vline_ib_balun) from=20n to=120n
+meas tran line_mixer avg i(v.xdut.vline_ib_mixer) from=20n to=120n
+meas tran line_lobuf avg i(v.xdut.vline_ib_lobuf) from=20n to=120n
+let lna_ma = (feed_lna + feed_lna_load) * 1000
+let balun_ma = feed_balun * 1000
+let mixer_ma = feed_mixer * 1000
+let lobuf_ma = feed_lobuf * 1000
+let bias_ma = feed_bias * 1000
+let supply_ma = -supply_a * 1000
+let iref_ua = (line_lna + line_balun + line_mixer + line_lobuf) / 4 * 1e6
+print lna_ma balun_ma mixer_ma lobuf_ma bias_ma supply_ma iref_ua
 let vif = v(if_p) - v(if_n)
 wrdata if.txt vif
 

@@ -18,10 +18,10 @@ kotrx wake: enable to ready on the whole macro with its sequencer gates, LO stat
 .param vddd_ramp={1.0u - 0.9u*vddd_first}
 
 * SUPPLIES
-vsup_a sup_a 0 pwl(0 0 {vdda_ramp} 0 {vdda_ramp + 0.2u} {vdd})
+vsup_a sup_a 0 dc {vdd} pwl(0 0 {vdda_ramp} 0 {vdda_ramp + 0.2u} {vdd})
 rsup_a sup_a sup_ar 0.2
 lsup_a sup_ar vdda 1n
-vsup_d sup_d 0 pwl(0 0 {vddd_ramp} 0 {vddd_ramp + 0.2u} {vddd})
+vsup_d sup_d 0 dc {vddd} pwl(0 0 {vddd_ramp} 0 {vddd_ramp + 0.2u} {vddd})
 rsup_d sup_d sup_dr 0.2
 lsup_d sup_dr vddd 1n
 
@@ -34,9 +34,9 @@ rclk clk_s clk_ref 50
 * Ready comes 55 cycles after en, at 3.394 us. Every bias and the IF common mode are within
 * 1e-7 of their values 0.7 us later by 56 ns after ready at tt, so the final values are read
 * from 3.475 to 3.575 us and en falls just after (note Run time).
-vrst rst_s 0 pwl(0 0 1.6u 0 1.6002u {vddd})
+vrst rst_s 0 dc 0 pwl(0 0 1.6u 0 1.6002u {vddd})
 rrst rst_s rst_n 50
-ven en_s 0 pwl(0 0 1.703u 0 1.7032u {vddd} 3.6225u {vddd} 3.6227u 0)
+ven en_s 0 dc 0 pwl(0 0 1.703u 0 1.7032u {vddd} 3.6225u {vddd} 3.6227u 0)
 ren en_s en 50
 
 * LO STATIC AT EQUAL LEVELS, RF PORT QUIET
@@ -133,5 +133,12 @@ set wr_vecnames
 let en_v = v(en)
 let ready_v = v(ready)
 wrdata wake_curve.txt en_v ready_v drop_ref drop_lna drop_balun_cg drop_balun_cs drop_mixer drop_lobuf cm
+
+* SETTLED SLEEP
+* The operating point of the sleep state: both supplies up at their DC values, the clock
+* stopped and the sequencer held in reset.
+op
+let pd_settled_ua = -(i(vsup_a) + i(vsup_d)) * 1e6
+print pd_settled_ua
 .endc
 .end

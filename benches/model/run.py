@@ -225,8 +225,8 @@ def prepare(folder):
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner and the cells")
-    levels = [ROOT / "spice" / name for name in
-              ("kotrx_coil.spice", "kotrx_match.spice", "kotrx_core.spice", "kotrx_analog.spice")]
+    levels = [ROOT / "spice" / "kotrx_coil.spice", ROOT / "spice" / "kotrx_match.spice",
+              ROOT / "build" / "kotrx_metered.spice"]
     kit = [f".include {header}", f".include {netlist}", *(f".include {level}" for level in levels)]
     (folder / "kit.spice").write_text("\n".join(kit) + "\n")
     # open_only: the chain deck's run with the IF clamped serves the clamp row, not the model
