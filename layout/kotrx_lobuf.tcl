@@ -4,19 +4,21 @@ load kotrx_lobuf
 # DEVICE SIZES
 # Per generator instance. The netlist W is w times nf, summed over the instances of a device.
 set size(pair)  {w 5 l 0.15 nf 2}      ;# a quarter of M1 or M2, pair dummies
-set size(tail)  {w 10 l 0.3 nf 14}     ;# half of MT
-set size(rl)    {w 2.85 l 0.55 nx 4}   ;# dummy, RL2, RL1, dummy
+set size(tail)  {w 4 l 0.3 nf 16}      ;# half of MT
+set size(rl)    {w 2.85 l 2.6 nx 4}    ;# dummy, RL2, RL1, dummy
 set size(rsh)   {w 5.73 l 0.52 nx 8}   ;# half of the sixteen RSH strips
-set size(rt)    {w 0.35 l 27}
+set size(rt)    {w 0.35 l 28.5}
 set size(cr)    {w 30 l 30}            ;# CR, CR_1
 set size(cr_top) {w 30 l 15}           ;# CR_2, CR_3
-set size(mr)    {w 2.3 l 0.15 nf 1}
-set size(mb)    {w 2 l 1 nf 1}         ;# MB0, MB1
-set size(ms)    {w 8 l 0.15 nf 6}
+set size(mr)    {w 0.9 l 0.15 nf 1}
+set size(mb)    {w 1 l 1 nf 1}         ;# MB1, halves of MB0
+set size(ms)    {w 6 l 0.15 nf 8}      ;# short enough to keep the bias tracks clear
 set size(mi)    {w 4 l 2 nf 1}
-set size(mn0)   {w 6 l 0.3 nf 1}
+set size(mn0)   {w 4 l 0.3 nf 1}       ;# one finger of MT
 set size(mpl)   {w 4 l 1 nf 1}         ;# MP0, MP1
-set size(mpw)   {w 8 l 0.5 nf 2}       ;# MP2, MPR, a third of MP3, mirror dummies
+set size(mpw)   {w 8 l 0.5 nf 2}       ;# MP2, MPR, half of MP3, mirror dummies
+set size(pull)  {w 1 l 0.15 nf 1}      ;# MUB, MUR, MDT, MPDP
+set size(mpdn)  {w 0.42 l 0.15 nf 1}
 
 # CELL FRAME
 # The core column is centred on xm, and each lop part has its lon part mirrored about it.
@@ -26,7 +28,7 @@ set strap_top 67                       ;# top of the vdda strap; the extra loop 
 set xm [expr {$width / 2.0}]
 set vss_y 3.5
 set vdda_y 65.5
-set rail_y 34.0                        ;# vss rail under the bias devices
+set rail_y 35.9                        ;# vss rail under the bias devices
 set cap_y 34.0
 
 proc mirror_x {x} { expr {$::width - $x} }
@@ -68,15 +70,19 @@ set lo_x [expr {$xm - 9.5}]
 hwire metal2 $lo_x [expr {[g M1D x2] - 0.265}] $gate_y(lo_p)
 hwire metal2 [expr {[g M2A x2] - 0.265}] [mirror_x $lo_x] $gate_y(lo_n)
 
-# TAIL MT
-# Two halves beside the pair, joined by the tail bus through the pair's source strips
+# TAIL MT AND MN0
+# Two halves beside the pair, joined by the tail bus through the pair's source strips.
+# MN0 shares the outer guard ring of MTA, and a shorted unit mirrors it beside MTB.
 set tail_x [expr {$pair_x0 - 0.6 - [mos_width $size(tail)]}]
 mos nfet MTA $tail_x $pair_y $size(tail)
 mos nfet MTB [mirror_x [expr {$tail_x + [mos_width $size(tail)]}]] $pair_y $size(tail)
+mos nfet MN0 [expr {$tail_x + 0.53 - [mos_width $size(mn0)]}] $pair_y $size(mn0)
+mos nfet MND [expr {[g MTB x2] - 0.53}] $pair_y $size(mn0)
+dummy MND right
 set tail_vss [expr {[strip_low MTA] + 0.75}]
 set tail_g_y 11.5
 foreach inst {MTA MTB} {
-    for {set k 0} {$k <= 14} {incr k} {
+    for {set k 0} {$k <= 16} {incr k} {
         if {$k % 2} {
             via1 [strip $inst $k] $yc
         } else {
@@ -86,9 +92,17 @@ foreach inst {MTA MTB} {
         }
     }
     gate_join $inst $tail_g_y
-    foreach k {0 7 14} { tie $inst bottom $vss_y [strip $inst $k] }
+    foreach k {0 8 16} { tie $inst bottom $vss_y [strip $inst $k] }
 }
-hwire metal2 [strip MTA 1] [strip MTB 13] $yc
+hwire metal2 [strip MTA 1] [strip MTB 15] $yc
+
+via1 [strip MN0 0] $tail_vss
+vwire metal2 [strip MN0 0] $tail_vss $vss_y 0.13
+via1 [strip MN0 0] $vss_y
+via1 [strip MN0 1] $yc
+vwire metal2 [strip MN0 1] $yc $tail_g_y 0.13
+gate_join MN0 $tail_g_y
+foreach inst {MN0 MND} { tie $inst bottom $vss_y }
 
 # LOADS RL1 RL2
 set rl_y [expr {[g M1A y2] + 0.5}]
@@ -160,7 +174,7 @@ pad_fill MR bottom
 to_rail MR 0 $vss_y
 
 # Verticals from the bias tracks down the left side
-set track [dict create tail_g 46.0 rep_d 47.0 rep_g 48.0 ib 49.0 pbias 50.0 ref_p 51.0]
+set track [dict create tail_g 46.0 rep_d 47.0 rep_g 48.0 ib 49.0 pbias 50.0 ref_p 51.0 pd 52.0]
 foreach {net x} {rep_g 4.3 rep_d 5.1 tail_g 5.9} { set down($net) $x }
 
 via1 [cx RT] [pad_low RT]
@@ -182,25 +196,27 @@ foreach side {left right} {
 }
 
 # BIAS NFETS
-set y 35.2
-mos nfet MB0 6.6 $y $size(mb)
-mos nfet MB1 10.46 $y $size(mb)
-mos nfet MS 14.32 $y $size(ms)
-mos nfet MI 19.77 $y $size(mi)
-mos nfet MN0 24.63 $y $size(mn0)
-foreach inst {MB0 MB1 MS MI MN0} { tie $inst bottom $rail_y }
-foreach inst {MB0 MB1 MN0} { to_rail $inst 0 $rail_y }
-pad_fill MN0 bottom
+# MB0 is drawn as two units of MB1, one either side of it.
+set x 6.6
+set y [expr {$rail_y + 1.2}]
+foreach {inst kind} {MB0A mb MB1 mb MB0B mb MS ms MI mi MDT pull} {
+    mos nfet $inst $x $y $size($kind)
+    tie $inst bottom $rail_y
+    set x [expr {[g $inst x2] + 0.7}]
+}
+foreach inst {MB0A MB1 MB0B MDT} { to_rail $inst 0 $rail_y }
 
-set x [expr {[g MB0 x2] + 0.3}]
-jog MB0 1 $x [t ib]
-gate_bar MB0 top $x
+foreach inst {MB0A MB0B} {
+    set x [expr {[g $inst x2] + 0.3}]
+    jog $inst 1 $x [t ib]
+    gate_bar $inst top $x
+}
 gate_to MB1 top [t ib]
 jog MB1 1 [expr {[g MB1 x2] + 0.3}] [t pbias]
 
 # MS: sources down to the rail, drains over to the MI source
 set ms_vss [expr {[strip_low MS] + 0.35}]
-for {set k 0} {$k <= 6} {incr k} {
+for {set k 0} {$k <= [g MS nf]} {incr k} {
     if {$k % 2} {
         via1 [strip MS $k] [cy MI]
     } else {
@@ -215,9 +231,9 @@ gate_join MS [t ib]
 
 gate_to MI top [t rep_d]
 jog MI 1 [expr {[g MI x2] + 0.3}] [t ref_p]
-set x [expr {[g MN0 x2] + 0.3}]
-jog MN0 1 $x [t tail_g]
-gate_bar MN0 top $x
+jog MDT 1 [expr {[g MDT x2] + 0.3}] [t tail_g]
+gate_to MDT top [t pd]
+pad_fill MDT bottom
 
 # BIAS PFETS
 set top_row [expr {$strap_top - 4.0}]
@@ -234,24 +250,54 @@ gate_bar MP0 bottom $x
 jog MP1 1 [g MP1 x2] [t rep_d]
 gate_to MP1 bottom [t pbias]
 
+# Sleep pull-ups and the pd inverter
+# MUB and MUR share a guard ring between MP1 and the mirror row. MPDP sits under MUB,
+# and the two sources go up to vdda on one metal2 strip.
+set y [expr {$top_row - [dict get $size(pull) w] - 2.19}]
+mos pfet MUB [expr {[g MP1 x2] + 0.88}] $y $size(pull)
+mos pfet MUR [expr {[g MUB x2] - 0.53}] $y $size(pull)
+mos pfet MPDP [g MUB x1] [expr {[g MUB y1] - 0.6 - [dict get $size(pull) w] - 2.19}] $size(pull)
+foreach inst {MUB MUR} { tie $inst top $vdda_y }
+foreach {inst k} {MUB 1 MUR 0 MPDP 1} { to_rail $inst $k $vdda_y }
+foreach inst {MUB MUR MPDP} { pad_fill $inst top }
+jog MUB 0 [expr {[g MUB x1] - 0.3}] [t pbias]
+jog MUR 1 [expr {[g MUR x2] + 0.3}] [t ref_p]
+gate_bar MUB bottom [cx MUR]
+gate_to MPDP bottom [t pd]
+
+# Inverter nfet MPDN beside the vss column, under MP0
+mos nfet MPDN 2.0 [expr {[t pd] + 1.0}] $size(mpdn)
+mcon [expr {[g MPDN x1] + 0.265}] [cy MPDN]
+hwire metal1 1.6 [strip MPDN 0] [cy MPDN] 0.145
+gate_to MPDN bottom [t pd]
+pad_fill MPDN top
+
+# pd_b from the MPDN drain up through the MPDP drain to the pull-up gates
+set x [strip MPDP 0]
+via1 [strip MPDN 1] [cy MPDN]
+hwire metal2 [strip MPDN 1] $x [cy MPDN] 0.13
+vwire metal2 $x [cy MPDN] [gate_bottom MUB] 0.13
+via1 $x [cy MPDP]
+via1 $x [gate_bottom MUB]
+
 # Mirror row
-set row_x [expr {[g MP1 x2] + 0.88}]
+set row_x [expr {[g MUR x2] + 0.88}]
 set mirror_y [expr {$top_row - [dict get $size(mpw) w] - 2.19}]
 set mirror_bus [row_buses $mirror_y $size(mpw) {ref_p rep_g tail_g vdda}]
 unit_row {
     {MPD1 dummy}
     {MP3A ref_p tail_g vdda}
     {MP2  ref_p ref_p vdda}
-    {MP3B ref_p tail_g vdda}
     {MPR  ref_p rep_g vdda}
-    {MP3C ref_p tail_g vdda}
+    {MP3B ref_p tail_g vdda}
     {MPD2 dummy}
 } $row_x $mirror_y $size(mpw) $mirror_bus {ref_p bottom} pfet
 
-# The well gap to MP1 is filled, as two wells this close break the n-well spacing rule.
-rect nwell [g MP1 x2] [g MP1 y1] $row_x [g MP1 y2]
-foreach inst {MPD1 MP3A MP2 MP3B MPR MP3C MPD2} { tie $inst top $vdda_y }
-foreach inst {MP3A MP2 MP3B MPR MP3C} {
+# The well gaps from MP1 to the mirror row are filled, as two wells this close break
+# the n-well spacing rule.
+rect nwell [g MP1 x2] [g MPDP y1] $row_x [g MP1 y2]
+foreach inst {MPD1 MP3A MP2 MPR MP3B MPD2} { tie $inst top $vdda_y }
+foreach inst {MP3A MP2 MPR MP3B} {
     vwire metal2 [strip $inst 1] [dict get $mirror_bus vdda] $vdda_y 0.13
     via1 [strip $inst 1] $vdda_y
 }
@@ -277,14 +323,17 @@ foreach {net x1 x2} [list \
     rep_g $down(rep_g) $leg(rep_g) \
     ib 0 [expr {[g MS x2] - 0.265}] \
     pbias [g MP0 x2] [expr {[g MB1 x2] + 0.3}] \
-    ref_p [expr {[g MI x2] + 0.3}] $leg(ref_p)] {
+    ref_p [expr {[g MUR x2] + 0.3}] $leg(ref_p) \
+    pd 0 [cx MDT]] {
     hwire metal2 $x1 $x2 [t $net]
 }
 set x [expr {$xm + 4.3}]
 hwire metal1 $leg(tail_g) $x [t tail_g] 0.15
 via1 $x [t tail_g]
 hwire metal2 $x [mirror_x $down(tail_g)] [t tail_g]
-pin ib metal2 0 [expr {[t ib] - 0.4}] 1.5 [expr {[t ib] + 0.4}]
+foreach net {ib pd} {
+    pin $net metal2 0 [expr {[t $net] - 0.4}] 1.5 [expr {[t $net] + 0.4}]
+}
 
 # LOOP CAPACITORS CR TO CR_3
 # CR is flipped so that both bottom-plate contact rows face outwards and the top plates

@@ -86,7 +86,7 @@ N 1000 -730 1000 -800 {}
 N 800 -700 960 -700 {}
 N 760 -640 880 -640 {}
 N 880 -640 880 -700 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RT W=0.35 L=27 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 100 0 0 {name=RT W=0.35 L=28.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 980 100 0 0 {name=l7 lab=vss}
 N 1000 -670 1000 70 {}
 N 1000 130 1000 400 {}
@@ -125,9 +125,9 @@ N 2580 -70 2580 -20 {}
 N 2460 170 2460 -20 {}
 C {lab_wire.sym} 2460 60 1 0 {name=l12 lab=tail}
 T {switches fully at 0.4 V pk diff} 2320 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=2.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2340 -300 0 0 {name=RL1 W=2.85 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2320 -300 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=2.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2580 -300 0 1 {name=RL2 W=2.85 L=2.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -300 0 1 {name=l14 lab=vss}
 N 2340 -270 2340 -130 {}
 N 2580 -270 2580 -130 {}
