@@ -62,6 +62,7 @@ pin ib_lna metal2 62.0 0 63.0 2
 pin ib_balun metal2 [expr {$x_balun + 27.4}] 0 [expr {$x_balun + 28.4}] [expr {$y_balun + 2}]
 pin ib_mixer metal2 [expr {$x_mixer + 10.645}] 0 [expr {$x_mixer + 11.645}] 2
 pin if_en metal2 [expr {$x_mixer + 79.4}] 0 [expr {$x_mixer + 80.4}] 2
+pin pd metal2 [expr {$x_mixer + 42.5}] 0 [expr {$x_mixer + 43.5}] 2
 pin if_p metal2 [expr {$width - 2}] 52 $width 54
 pin if_n metal2 [expr {$width - 2}] 32 $width 34
 pin lop metal2 [expr {$x_mixer + 65}] 84 [expr {$x_mixer + 67}] $height

@@ -21,29 +21,32 @@ proc plate_to_vss {inst x} {
 
 # DEVICE SIZES
 # Per generator instance. The netlist W is w times nf, summed over the instances of a device.
-set size(quad)   {w 7.5 l 0.15 nf 4}      ;# half of Q1..Q4, quad dummies
+set size(quad)   {w 5 l 0.15 nf 4}        ;# half of Q1..Q4, quad dummies
 set size(pair)   {w 8 l 0.25 nf 2}      ;# half of M1, M2, pair dummies
-set size(tail)   {w 10 l 0.5 nf 8}      ;# MT
+set size(tail)   {w 3.75 l 0.5 nf 17}   ;# MT
 set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
-set size(rl)     {w 1.41 l 3.4 nx 4}    ;# dummy, RL1, RL2, dummy
+set size(rl)     {w 1.41 l 3.8 nx 4}    ;# dummy, RL1, RL2, dummy
 set size(cif)    {w 24 l 24}            ;# CIF1, CIF2
 set size(cc)     {w 15.5 l 15.5}        ;# CCP, CCN
 set size(cr)     {w 30 l 30}            ;# CR, CR_1
 set size(rbias)  {w 0.69 l 6}           ;# RBP, RBN
 set size(rb)     {w 0.35 l 27}
 set size(rg)     {w 0.35 l 9}
-set size(mb)     {w 2 l 1 nf 1}         ;# MB0, MB1
-set size(mr)     {w 2 l 0.15 nf 1}
+set size(mb)     {w 1 l 1 nf 1}         ;# MB1, each half of MB0
+set size(mr)     {w 1 l 0.15 nf 1}
 set size(mi)     {w 4 l 2 nf 1}
 set size(ms)     {w 8 l 0.15 nf 6}
-set size(mn0)    {w 4 l 0.5 nf 1}
-set size(mg)     {w 1.6 l 0.25 nf 1}
+set size(mn0)    {w 3.75 l 0.5 nf 1}    ;# one finger of MT
+set size(mg)     {w 2 l 0.25 nf 1}
 set size(mpl)    {w 4 l 1 nf 1}         ;# MP0, MP1
 set size(mpw)    {w 16 l 0.5 nf 1}      ;# MP2, MPR, MP4, each half of MP3
 set size(mpi)    {w 4 l 0.15 nf 1}
 set size(mni)    {w 2 l 0.15 nf 1}
 set size(mnc)    {w 5 l 0.15 nf 40}     ;# half of MNC
 set size(mpc)    {w 5 l 0.35 nf 30}     ;# quarter of MPC
+set size(mpu)    {w 1 l 0.15 nf 1}      ;# MUB, MUR, MPDP
+set size(mdt)    {w 1 l 0.15 nf 1}
+set size(mpdn)   {w 0.42 l 0.15 nf 1}
 
 # CELL FRAME
 # The height is that of the core's frame, and the capacitors and RF and IF pins sit
@@ -64,25 +67,32 @@ set quad {
     Q4  lop   ifp    cs_n
 }
 
-# TAIL SOURCE MT
-# Outer strips on vss, inner strips on tail; the gate takes tail_g from the left.
+# TAIL SOURCE MT AND ITS MIRROR MN0
+# Even strips on vss, odd strips on tail. MN0 is one more finger of the same size,
+# abutted on the left where tail_g arrives, and MT's gate bar runs on over it.
 mos nfet MT [expr {$xm - [mos_width $size(tail)] / 2}] 6.5 $size(tail)
+mos nfet MN0 [expr {[g MT x1] + 0.53 - [mos_width $size(mn0)]}] 6.5 $size(mn0)
 set tail_nf [g MT nf]
+set tail_last [expr {$tail_nf % 2 ? $tail_nf : $tail_nf - 1}]   ;# last tail strip
 set tail_vss [expr {[strip_low MT] + 0.95}]
-set tail_bus [expr {[strip_low MT] + [g MT w] - 2.05}]
+set tail_bus [expr {[strip_low MT] + [g MT w] - 1.6}]
 for {set k 0} {$k <= $tail_nf} {incr k} {
     via1 [strip MT $k] [expr {$k % 2 ? $tail_bus : $tail_vss}]
     if {$k % 2 == 0} { via1 [strip MT $k] $vss_y }
 }
 wire metal2 [expr {[strip MT 0] - 0.2}] 3.0 [expr {[strip MT $tail_nf] + 0.2}] [expr {$tail_vss + 0.3}]
-hwire metal2 [strip MT 1] [strip MT [expr {$tail_nf - 1}]] $tail_bus
+hwire metal2 [strip MT 1] [strip MT $tail_last] $tail_bus
 set y [gate_top MT]
-wire metal1 [expr {[finger MT 0] - 0.23}] [expr {$y - 0.115}] [expr {[finger MT [expr {$tail_nf - 1}]] + 0.23}] [expr {$y + 0.115}]
+wire metal1 [expr {[cx MN0] - 0.23}] [expr {$y - 0.115}] [expr {[finger MT [expr {$tail_nf - 1}]] + 0.23}] [expr {$y + 0.115}]
 foreach x [list [strip MT 0] [cx MT] [strip MT $tail_nf]] { tie MT bottom $vss_y $x }
+tie MN0 bottom $vss_y
+to_rail MN0 1 $vss_y
 
 # DEGENERATION RS1 RS2
+# RS2 keeps its height over the shorter tail, so that the pair's gate tracks still
+# meet the tabs of the CCN and CCP bottom plates.
 set x [expr {$xm - [res_width $size(rs)] / 2}]
-part res_high_po_5p73 RS2 $x [expr {[g MT y2] + 1.9}] $size(rs)
+part res_high_po_5p73 RS2 $x 20.5 $size(rs)
 part res_high_po_5p73 RS1 $x [expr {[g RS2 y2] + 1.47}] $size(rs)
 set rs_pitch [expr {[dict get $size(rs) w] + 0.48}]
 foreach inst {RS2 RS1} {
@@ -124,7 +134,7 @@ lappend row1 {QD2 dummy}
 lappend row2 {QD4 dummy}
 set quad_width [expr {6 * [mos_width $size(quad)] - 5 * 0.53}]
 set quad_x0 [expr {$xm - $quad_width / 2}]
-set row1_y [expr {[g MD1 y2] + 1.4}]
+set row1_y [expr {[g MD1 y2] + 1.8}]    ;# keeps row 2's ifn bus off the MPC1 ifn bus at the spine
 set row2_y [expr {$row1_y + [dict get $size(quad) w] + 2.1 - 0.53}]
 set row1_bus [row_buses $row1_y $size(quad) {ifn ifp cs_p cs_n}]
 set row2_bus [row_buses $row2_y $size(quad) {ifn ifp cs_p cs_n}]
@@ -202,9 +212,10 @@ part res_high_po_0p35 RG 6.41 6.5 $size(rg)
 part res_high_po_0p69 RBN 3.9 40.0 $size(rbias)
 part res_high_po_0p69 RBP 3.9 [g RBN y2] $size(rbias)
 
-# Horizontal metal2 tracks of the bias loop
-set track [dict create ib 17.0 pbias 18.0 rep_s 19.0 tail_g [gate_top MT] rep_d 20.6 \
-    rep_g [pad_high RB] gn [ring_bottom M1A] ref_p 43.0 gp [ring_top M1A] rf_b [g RBN y2]]
+# Horizontal metal2 tracks of the bias loop, and of the power-down inputs under the pfets
+set track [dict create ib 17.0 pbias 18.0 rep_s 19.0 tail_g 17.8 rep_d 20.6 \
+    rep_g [pad_high RB] gn [ring_bottom M1A] ref_p 43.0 gp [ring_top M1A] rf_b [g RBN y2] \
+    pd 75.0 pd_b 76.0]
 
 foreach inst {RB RG} {
     wire metal1 [expr {[cx $inst] - 0.125}] $vss_y [expr {[cx $inst] + 0.125}] [pad_low $inst]
@@ -224,19 +235,23 @@ vwire metal1 3.45 [t gp] [pad_high RBP]
 via1 3.45 [t gp]
 
 # BIAS NFETS
-# Drains leave over metal2 to a metal1 riser right of the device.
+# Drains leave over metal2 to a metal1 riser right of the device. MB0 is two units
+# of MB1's size, one on each side of it.
 set x 9.02
-foreach {inst key gap} {MB0 mb 0.6 MB1 mb 0.6 MS ms 0.6 MI mi 0.6 MR mr 1.2 MG mg 0.5 MN0 mn0 0} {
+foreach {inst key gap} {MB0A mb 0.6 MB1 mb 0.6 MB0B mb 0.6 MS ms 0.6 MI mi 0.6 MR mr 1.2 \
+        MG mg 0.5 MDT mdt 0.6 MPDN mpdn 0} {
     mos nfet $inst $x 6.5 $size($key)
     set x [expr {[g $inst x2] + $gap}]
 }
-foreach inst {MB0 MB1 MS MI MR MG MN0} { tie $inst bottom $vss_y }
-foreach inst {MR MG} { pad_fill $inst bottom }
-foreach inst {MB0 MB1 MR MN0} { to_rail $inst 0 $vss_y }
+foreach inst {MB0A MB1 MB0B MS MI MR MG MDT MPDN} { tie $inst bottom $vss_y }
+foreach inst {MR MG MDT MPDN} { pad_fill $inst bottom }
+foreach inst {MB0A MB1 MB0B MR MDT MPDN} { to_rail $inst 0 $vss_y }
 
-set x [expr {[g MB0 x2] + 0.3}]
-jog MB0 1 $x [t ib]
-gate_bar MB0 top $x
+foreach inst {MB0A MB0B} {
+    set x [expr {[g $inst x2] + 0.3}]
+    jog $inst 1 $x [t ib]
+    gate_bar $inst top $x
+}
 gate_to MB1 top [t ib]
 jog MB1 1 [expr {[g MB1 x2] + 0.3}] [t pbias]
 
@@ -260,21 +275,38 @@ set x [expr {[g MG x1] - 0.3}]
 jog MG 0 $x [t rf_b]
 gate_bar MG top $x
 jog MG 1 [expr {[g MG x2] + 0.3}] [t rep_s]
-set x [expr {[g MN0 x2] + 0.3}]
-jog MN0 1 $x [t tail_g]
+set x [expr {[g MN0 x1] - 0.3}]
+jog MN0 0 $x [t tail_g]
 gate_bar MN0 top $x
-via1 [finger MT 0] [t tail_g]
+jog MDT 1 [expr {[g MDT x2] + 0.3}] [t tail_g]
 
 # ib pin
-set x [strip MB0 1]
+set x [strip MB0A 1]
 wire metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
-vwire metal2 $x 1 [cy MB0] 0.13
+vwire metal2 $x 1 [cy MB0A] 0.13
 pin ib metal2 [expr {$x - 0.5}] 0 [expr {$x + 0.5}] 2
+
+# POWER-DOWN INPUT
+# pd reaches the MDT and MPDN gates on a low track, then rises on metal1 to the MPDP
+# gate under the pfets; MPDN's drain rises beside it to the pd_b track.
+set pd_x 43.0
+set pd_low 11.0
+foreach inst {MDT MPDN} { gate_to $inst top $pd_low }
+hwire metal2 [cx MDT] $pd_x $pd_low
+vwire metal2 $pd_x 1 $pd_low 0.13
+via1 $pd_x $pd_low
+vwire metal1 $pd_x $pd_low [t pd]
+via1 $pd_x [t pd]
+wire metal2 [expr {$pd_x - 0.5}] 0 [expr {$pd_x + 0.5}] 2
+pin pd metal2 [expr {$pd_x - 0.5}] 0 [expr {$pd_x + 0.5}] 2
+set pd_b_x [expr {[g MPDN x2] + 0.3}]
+jog MPDN 1 $pd_b_x [t pd_b]
 
 # BIAS PFETS
 # Abutted in one n-well; every drain leaves over the right guard ring.
 set x 3.8
-foreach {inst key} {MP0 mpl MP1 mpl MP2 mpw MPR mpw MP3A mpw MP3B mpw MP4 mpw} {
+foreach {inst key} {MP0 mpl MP1 mpl MP2 mpw MPR mpw MP3A mpw MP3B mpw MP4 mpw \
+        MUR mpu MUB mpu MPDP mpu} {
     set height_p [expr {[dict get $size($key) w] + 2.19}]
     mos pfet $inst $x [expr {$top_row - $height_p}] $size($key)
     tie $inst top $vdda_y
@@ -282,7 +314,7 @@ foreach {inst key} {MP0 mpl MP1 mpl MP2 mpw MPR mpw MP3A mpw MP3B mpw MP4 mpw} {
     set x [g $inst x2]
 }
 foreach {inst drain gate} {MP0 pbias pbias MP1 rep_d pbias MP2 ref_p ref_p MPR rep_g ref_p \
-        MP3A tail_g ref_p MP3B tail_g ref_p MP4 rf_b ref_p} {
+        MP3A tail_g ref_p MP3B tail_g ref_p MP4 rf_b ref_p MUR ref_p pd_b MPDP pd_b pd} {
     set x [g $inst x2]
     jog $inst 1 $x [t $drain]
     if {$drain eq $gate} {
@@ -291,19 +323,30 @@ foreach {inst drain gate} {MP0 pbias pbias MP1 rep_d pbias MP2 ref_p ref_p MPR r
         gate_to $inst bottom [t $gate]
     }
 }
+foreach inst {MUR MUB MPDP} { pad_fill $inst top }
+gate_to MUB bottom [t pd_b]
+
+# MUB's drain crosses the vdda risers of the row on metal3 to the MP0 diode.
+set y [expr {[t pd_b] + 1.0}]
+jog MUB 1 [g MUB x2] $y
+foreach x [list [g MP0 x2] [g MUB x2]] { via2 $x $y }
+via1 [g MP0 x2] $y
+hwire metal3 [g MP0 x2] [g MUB x2] $y
 
 # BIAS TRACKS
 foreach {net x1 x2} [list \
-    ib [expr {[g MB0 x2] + 0.3}] [expr {[g MS x2] - 0.265}] \
+    ib [expr {[g MB0A x2] + 0.3}] [expr {[g MS x2] - 0.265}] \
     pbias [g MP0 x2] [expr {[g MB1 x2] + 0.3}] \
     rep_s [cx RG] [expr {[g MG x2] + 0.3}] \
-    tail_g [g MP3A x2] [finger MT 0] \
+    tail_g [g MP3A x2] [expr {[g MN0 x1] - 0.3}] \
     rep_d [g MP1 x2] [expr {[g MR x2] + 0.3}] \
     rep_g [cx RB] [cx MR] \
-    ref_p [g MP2 x2] [expr {[g MI x2] + 0.3}] \
+    ref_p [g MP2 x2] [expr {max([g MI x2] + 0.3, [g MUR x2])}] \
     rf_b [cx RBN] [expr {[g MG x1] - 0.3}] \
     gn [cx RBN] [expr {[g M2B x2] - 0.265}] \
-    gp 3.45 [expr {[g M1B x2] - 0.265}]] {
+    gp 3.45 [expr {[g M1B x2] - 0.265}] \
+    pd [cx MPDP] $pd_x \
+    pd_b [cx MUR] $pd_b_x] {
     hwire metal2 $x1 $x2 [t $net]
 }
 
