@@ -23,7 +23,7 @@ proc plate_to_vss {inst x} {
 # Per generator instance. The netlist W is w times nf, summed over the instances of a device.
 set size(quad)   {w 5 l 0.15 nf 4}        ;# half of Q1..Q4, quad dummies
 set size(pair)   {w 8 l 0.25 nf 2}      ;# half of M1, M2, pair dummies
-set size(tail)   {w 3.75 l 0.5 nf 17}   ;# MT
+set size(tail)   {w 3.75 l 0.5 nf 16}   ;# MT
 set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
 set size(rl)     {w 1.41 l 3.8 nx 4}    ;# dummy, RL1, RL2, dummy
 set size(cif)    {w 24 l 24}            ;# CIF1, CIF2

@@ -183,12 +183,12 @@ N 2820 -130 2820 -80 {}
 N 1980 -80 2820 -80 {}
 C {lab_wire.sym} 2460 -80 0 0 {name=l31 lab=tail}
 T {degeneration, IIP3 against gain, three strips a side} 1840 -60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2380 100 0 0 {name=MT L=0.5 W=63.75 nf=17 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 100 0 0 {name=MT L=0.5 W=60 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
 N 2400 100 2400 130 {}
 N 2400 130 2400 300 {}
 N 2400 70 2400 -80 {}
 N 1260 100 2360 100 {}
-T {two MPR into MN0, one finger of MT: 0.84 mA} 2440 140 0 0 0.25 0.25 {}
+T {two MPR into MN0, one finger of MT: 0.8 mA} 2440 140 0 0 0.25 0.25 {}
 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
