@@ -21,7 +21,7 @@ proc plate_to_vss {inst x} {
 
 # DEVICE SIZES
 # Per generator instance. The netlist W is w times nf, summed over the instances of a device.
-set size(quad)   {w 5 l 0.15 nf 4}        ;# half of Q1..Q4, quad dummies
+set size(quad)   {w 3.75 l 0.15 nf 4}        ;# half of Q1..Q4, quad dummies
 set size(pair)   {w 8 l 0.25 nf 2}      ;# half of M1, M2, pair dummies
 set size(tail)   {w 3.75 l 0.5 nf 16}   ;# MT
 set size(rs)     {w 5.73 l 2.71 nx 3}   ;# RS1, RS2, three parallel strips each
@@ -134,7 +134,7 @@ lappend row1 {QD2 dummy}
 lappend row2 {QD4 dummy}
 set quad_width [expr {6 * [mos_width $size(quad)] - 5 * 0.53}]
 set quad_x0 [expr {$xm - $quad_width / 2}]
-set row1_y [expr {[g MD1 y2] + 1.8}]    ;# keeps row 2's ifn bus off the MPC1 ifn bus at the spine
+set row1_y [expr {[g MD1 y2] + 1.8 + 2 * (5 - [dict get $size(quad) w])}]    ;# rows end where 5 um units did, clear of the clamp buses at the spines
 set row2_y [expr {$row1_y + [dict get $size(quad) w] + 2.1 - 0.53}]
 set row1_bus [row_buses $row1_y $size(quad) {ifn ifp cs_p cs_n}]
 set row2_bus [row_buses $row2_y $size(quad) {ifn ifp cs_p cs_n}]

@@ -45,7 +45,7 @@ N 520 230 520 400 {}
 N 520 -670 520 170 {}
 C {lab_wire.sym} 520 -400 1 0 {name=l2 lab=rep_d}
 T {quad replica: low VT like the quad,
-11 uA/um as its on switch} 440 280 0 0 0.25 0.25 {}
+11 uA/um, a little below the quad} 440 280 0 0 0.25 0.25 {}
 N 420 -200 520 -200 {}
 N 520 -200 720 -200 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -140 0 0 {name=CR W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -133,7 +133,7 @@ N 2340 -270 2340 -130 {}
 N 2580 -270 2580 -130 {}
 N 2340 -240 2880 -240 {}
 N 2580 -200 2880 -200 {}
-T {0.45 to 0.61 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
+T {0.49 to 0.56 V pk diff at the quad} 2380 -360 0 0 0.25 0.25 {}
 N 2340 -330 2340 -400 {}
 N 2580 -330 2580 -400 {}
 N 1410 -400 3510 -400 {}

@@ -190,10 +190,10 @@ N 2400 70 2400 -80 {}
 N 1260 100 2360 100 {}
 T {two MPR into MN0, one finger of MT: 0.8 mA} 2440 140 0 0 0.25 0.25 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 -480 0 0 {name=Q3 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 -480 0 1 {name=Q4 L=0.15 W=40 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1980 -480 0 0 {name=Q1 L=0.15 W=30 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 -480 0 1 {name=Q2 L=0.15 W=30 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 -480 0 0 {name=Q3 L=0.15 W=30 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2820 -480 0 1 {name=Q4 L=0.15 W=30 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 N 2000 -480 2120 -480 {}
 N 2240 -480 2120 -480 {}
 C {lab_wire.sym} 2120 -480 0 0 {name=l32 lab=vss}
