@@ -209,6 +209,34 @@ Sleep current
   larger tail mirror (47:1 from 30:1, MP3 1.5 times wider) raises the residue
   that the sleep row reads 4 us after sleep.
 
+Current budget
+--------------
+
+The sizes in this section replace those of the LO buffer, its replica and the
+mirrors given under Reference and LO buffer drawn and Sleep current (note
+Current budget).
+
+- **A mixer cut by its tail alone lost 1 dB of IIP3.** With the tail from 1.03 to
+  0.83 mA and nothing else changed, IIP3 at tt fell from -14.12 to -15.11 dBm on
+  the schematic. A narrower transconductor (24 um) won 0.4 dB of it back but
+  cost 1.2 dB of gain and 0.25 dB of noise figure at ss_hot, where the noise
+  figure has the least margin. The transconductor keeps its 32 um, the ib copy
+  that feeds the replica is halved, and the tail takes what is left of the
+  1.0 mA share (0.84 mA), which gives -14.92 dBm at tt.
+- **A 2 um diode against 10 um tail fingers.** The first cut took the tail
+  mirrors' ratio from width alone (MN0 of 2 um against tail fingers of 4 to
+  10 um) and drew 21 to 25 % more tail current than the ratio gave, by an amount
+  that moves with corner. MN0 is now one finger of MT in both blocks, and MP3 is
+  two MPR units.
+- **An LO buffer at its share to 0.3 %.** With 32 tail fingers and 2.85 x 2.4 um
+  loads the LO buffer drew 1.496 mA at tt on the schematic. RT went from 27 to
+  28.5 um and the loads to 2.6 um, which sets 1.42 mA and keeps the LO swing at
+  ff_hot (0.472 V alone into the mixer).
+- **The sleep current tail is gone.** pd now pulls pbias and ref_p to vdda and
+  tail_g to vss in both blocks, so nothing discharges through a mirror after
+  sleep. On the schematic at ff_hot the wake bench reads 0.153 uA 4 us after
+  sleep (0.731 uA before) and 0.141 uA settled.
+
 Sign-off run time
 -----------------
 

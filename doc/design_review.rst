@@ -288,3 +288,90 @@ shortened. Finding 21 belongs to the current budget, which is not built yet.
      - The before-and-after table of the note Run time, at every corner of
        chain, iip3, loops, wake, model and lo_swing. The comparison after the current
        budget moves the IF pole is not run yet.
+
+Review of the current budget change
+-----------------------------------
+
+The chosen change (note Current budget, first cut on the schematic) was read
+against the specification, the plan and the issue before the mixer and LO buffer
+were redrawn. The reader ran nothing. Runs named below are on the extracted
+leaves: single benches on commit 8f07791 and CI's sign-off run, which the note
+Current budget names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 8 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IIP3 at tt with no margin
+     - The first cut cost 0.78 dB of IIP3 at tt on the schematic (-14.12 to
+       -14.90 dBm), 0.10 dB above the -15 dBm design target, and the margin
+       relied on the 0.26 dB that extraction had added before.
+     - high
+     - The transconductor keeps 32 um, the mixer's branches give up 20 uA
+       (halved ib copy) and the tail takes the rest of the 1.0 mA share. A
+       0.95 mA tail, as the reader proposed, does not fit the share with its
+       0.15 mA of branches, so it was not taken.
+     - ``iip3`` on 8f07791: -14.67 dBm at tt, -13.30 at ss_cold. The long
+       two-tone window gives -14.67 at tt too.
+   * - VGS/R loops resized and started from the rails
+     - Every device of both loops changed and pd now holds the mirrors at their
+       rails in sleep, with no loop or wake figure in the change.
+     - medium
+     - No change beyond the check. The compensation capacitors stay, because the
+       loops show no peaking.
+     - ``loops`` at every corner: no peaking, overshoot at most 0.04 % (mixer)
+       and 1.2 % (LO buffer, ss_hot). ``wake``: every bias within 0.007 % of
+       final at ready, at every corner (long windows on 8f07791).
+   * - Noise figure close to its target
+     - 7.78 dB at ss_hot on the schematic and about 8.4 dB expected once drawn,
+       against 8.5 dB, while the estimate holds the quad static and cannot see
+       more switching noise from a slower LO edge.
+     - medium
+     - The transconductor keeps its width. The blind spot is stated beside the
+       figure in the note Current budget.
+     - ``noise`` at ss_hot on 8f07791: 8.42 dB.
+   * - Mirror ratios that do not follow from the widths
+     - A 2 um MN0 against 4 to 10 um tail fingers gave 21 to 25 % more tail
+       than the ratio, by an amount that moves with corner, and a narrow diode
+       carries more mismatch.
+     - medium
+     - MN0 is one finger of MT in both blocks, drawn beside MT in its guard
+       ring, and MP3 is two MPR units.
+     - Per-block currents from ``chain`` at every corner (note Current budget),
+       ``make psrr-seeds``.
+   * - LO swing at ff_hot thin
+     - 0.434 V alone into the mixer at ff_hot on the schematic, 34 mV over the
+       row before extraction and with a bias from the bench.
+     - medium
+     - The loads went to 2.85 x 2.6 um and RT to 28.5 um, which holds the tail
+       at its share with 9 % more load.
+     - ``lo_swing`` on 8f07791: 0.447 V at ff_hot alone, 0.471 V in the chain;
+       quad common source 0.52 V at ss_cold. ``make crossings``.
+   * - IF pole and supply rejection not reported
+     - The longer IF loads lower the IF pole and raise the differential output
+       for a current imbalance.
+     - medium
+     - No MIM change: the narrower quad and the lower current keep the pole.
+     - ``ifbw`` and ``psrr`` at every corner in CI, ``make psrr-seeds``.
+   * - Rows the issue asks for
+     - No supply-current, reference-current or sleep rows, no settled sleep
+       reading, and fault patches written against the old lines.
+     - medium
+     - Rows supply_current, reference_current, quiet_sleep and
+       quiet_sleep_settled; the fault reference_resistor_short; the patch of
+       quad_cross_swapped moved with the redraw.
+     - CI's sign-off run.
+   * - Compensation nodes left charged in sleep
+     - pd pulls the mirror gates but not the loops' compensation node rep_d, and a
+       re-enable after the shortest sleep is not simulated.
+     - low
+     - rep_d drives only the loop amplifier MI, whose source switch MS is off
+       while ib is low, so no branch current flows from it in sleep. The
+       re-enable after a 6-cycle sleep was not added to the wake bench.
+     - ``wake`` at ff_hot: 0.157 uA 4 us after sleep and 0.142 uA settled.
+       Re-enable after the shortest sleep: not run.

@@ -12,6 +12,44 @@ figure is the worse of the quad's two DC states.
 Results
 -------
 
+Runs of ``make psrr-seeds`` on commit 8f07791, 2026-12-24, after the current
+budget cut the mixer and the LO buffer (note Current budget). The eight sign-off
+seeds are again the first eight of the hundred.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst of 100
+     - Median
+     - Standard deviation
+     - Seeds above -46 dB
+     - Seeds above -40 dB
+     - Worst of the first eight seeds
+   * - tt
+     - -48.4 dB (seed 41)
+     - -53.4 dB
+     - 2.6 dB
+     - 0
+     - 0
+     - -51.2 dB (seed 1)
+   * - ss_cold
+     - -46.1 dB (seed 41)
+     - -51.0 dB
+     - 2.6 dB
+     - 0
+     - 0
+     - -47.6 dB (seed 4)
+
+No seed of the two hundred misses -46 dB, and the design target of the current
+budget work (-45 dB for the worst of eight) holds at both corners with the
+worst of the hundred. The tail is narrower than before the cut (0.6 dB less
+spread at ss_cold), which fits a mixer whose tail mirror is now one finger of
+its tail device, but which device set the old tail was not traced.
+
+Before the current budget
+-------------------------
+
 Runs of ``signoff sim signoff/kotrx.toml psrr --corner CORNER --samples 100`` on
 commit e27ae54, 2026-12-23, extracted leaves. The eight sign-off seeds are the
 first eight of the hundred.

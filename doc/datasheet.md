@@ -146,11 +146,11 @@ sky130_fd_sc_hd (`flow`), it has 4.34 ns of setup slack at the slow corner
 ## Power-down
 
 With bias_en low every branch of the reference and of the blocks is off. The
-power-down current in the table is read 4 us after bias_en falls. Just after
-sleep it is higher, because the PMOS mirror gates of the LO buffer and mixer float
-up slowly through their own diodes, and their tail mirrors multiply that
-current. At ff_hot the residue 4 us after sleep is 0.94 uA, close to the specification's
-1 uA stretch row.
+reference pulls each block's ib to ground, and pd pulls the mirror gates inside
+the mixer and the LO buffer to their off rails (pbias and ref_p to vdda, tail_g
+to vss), so no mirror discharges slowly through its own diode after sleep. The
+power-down current is read twice: 4 us after bias_en falls, and at the settled
+operating point of the sleep state (clock stopped, sequencer in reset).
 
 ## Area
 
