@@ -1,7 +1,7 @@
-* Analog top with its supply, control levels and IF load, shared by the benches
+* Analog top with its supply, control levels and IF load, shared by the benches. Each bench
+* includes the analog level first: the chain the metered one, the others the plain one.
 .include ../spice/kotrx_coil.spice
 .include ../spice/kotrx_match.spice
-.include ../build/kotrx_metered.spice
 .include ../build/kotrx_bias.spice
 .include ../build/kotrx_lna.spice
 .include ../build/kotrx_balun.spice

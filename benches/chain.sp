@@ -1,4 +1,7 @@
 kotrx chain: 2.440 GHz at -40 dBm to a 10 MHz IF, LO 2.430 GHz, then the IF clamped
+* The analog level with a 0 V ammeter in each block's feed. The other benches include the
+* plain level, because the ammeters slow a transient by about 14 %.
+.include ../build/kotrx_metered.spice
 .include analog_fixture.spice
 
 * LO, 0.4 V PEAK DIFFERENTIAL AT 1.1 V

@@ -1,4 +1,6 @@
 kotrx ifbw: mixer output pole into the IF load, quad held at a DC state
+.include ../spice/kotrx_core.spice
+.include ../spice/kotrx_analog.spice
 .include analog_fixture.spice
 
 * LO AT A DC STATE

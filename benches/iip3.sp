@@ -1,4 +1,6 @@
 kotrx iip3: two tones at 2.440 and 2.445 GHz, LO 2.430 GHz
+.include ../spice/kotrx_core.spice
+.include ../spice/kotrx_analog.spice
 .include analog_fixture.spice
 
 * LO, 0.4 V PEAK DIFFERENTIAL AT 1.1 V

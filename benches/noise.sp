@@ -1,4 +1,6 @@
 kotrx noise: DSB estimate at 2.44 GHz with the quad held at each DC state
+.include ../spice/kotrx_core.spice
+.include ../spice/kotrx_analog.spice
 .include analog_fixture.spice
 
 * LO AT A DC STATE

@@ -1,4 +1,6 @@
 kotrx psrr: vdda pin to differential IF at 1 MHz, quad at each DC state
+.include ../spice/kotrx_core.spice
+.include ../spice/kotrx_analog.spice
 .include analog_fixture.spice
 
 * LO AT A DC STATE

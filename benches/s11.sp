@@ -1,4 +1,6 @@
 kotrx s11: input reflection from 2.402 to 2.480 GHz, LO static
+.include ../spice/kotrx_core.spice
+.include ../spice/kotrx_analog.spice
 .include analog_fixture.spice
 
 * LO AT A DC STATE

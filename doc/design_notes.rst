@@ -248,6 +248,17 @@ Sign-off run time
   CPU-minutes against the plan's 75. Two decks at a time, longest first, brought
   CI on 0ee013c to 65.3 CPU-minutes and 11 min 19 s (note Run time).
 
+- **Ammeters that slowed every analog bench.** The metered analog level (a 0 V
+  source in each block's feed) first served every bench of the shared fixture.
+  CI on f3807c2 took 15 min 40 s and 95 CPU-minutes, and a solo run of the
+  unchanged two-tone deck at tt took 191 s with the ammeters and 168 s without
+  (146 s on 6b3720a, before the current budget, on the same day). Only the
+  chain bench, which prints the block currents, now includes the metered level.
+- **A planted fault that stopped reaching the benches.** With the benches on the
+  metered level, which is built from spice/kotrx_analog.spice, the patch of
+  no_degeneration_coil changed nothing that was simulated and CI on f3807c2
+  reported it uncaught. The fault now rebuilds the netlists.
+
 Layout and extraction
 ---------------------
 

@@ -245,9 +245,12 @@ def prepare(folder):
     fixture = [line for line in (ROOT / "benches" / "analog_fixture.spice").read_text().splitlines()
                if not line.lower().startswith(".include")]
     (folder / "fixture.spice").write_text(".include kit.spice\n" + "\n".join(fixture) + "\n")
+    # kit.spice already holds the metered analog level that the chain deck includes
     chain = (ROOT / "benches" / "chain.sp").read_text()
-    if ".include analog_fixture.spice" not in chain:
-        raise MeasureError("benches/chain.sp no longer includes analog_fixture.spice")
+    for include in (".include analog_fixture.spice", ".include ../build/kotrx_metered.spice"):
+        if include not in chain:
+            raise MeasureError(f"benches/chain.sp no longer has '{include}'")
+    chain = chain.replace(".include ../build/kotrx_metered.spice", "")
     (folder / "chain.sp").write_text(chain.replace(".include analog_fixture.spice", ".include fixture.spice"))
 
 
