@@ -105,6 +105,17 @@ most 0.685 (ff_hot), no peaking anywhere, a mixer overshoot of at most 0.02 %
 and an LO buffer overshoot of at most 0.10 %. The extracted LO buffer rings
 more than its schematic, which is the reason its capacitor is 5.4 pF.
 
+After the current budget (note Current budget) the loops were judged again in
+CI's sign-off run on commit 5f20946, extracted leaves. No loop peaks, and T is
+at most 0.683 (ff_hot, 120 %). The mixer's overshoot is at most 0.039 %
+(ss_hot). The LO buffer's printed overshoot is largest at 80 % of its bias
+current: 0.20, 0.35, 1.21 and 0.04 % at tt, ss_cold, ss_hot and ff_hot. Its
+tail now settles more slowly and rises through the bench's after-window, and
+a 500 ns copy of the bench that reads 150 to 200 ns after the step gives 0 at
+every corner (note Run time), so these figures are settling rather than
+ringing. At ff_hot, where the old 2.6 mA tail read 5.75 %, the new one reads
+0.04 %.
+
 Results at the crossings
 ------------------------
 

@@ -54,12 +54,14 @@ larger I*R drops leave the least headroom.
 Results
 -------
 
-Figures from ``signoff run benches/crossings.toml`` on commit e27ae54,
-2026-12-23, which ended SIGNOFF PASS. Every row is met. The quad's
-common-source row is held to the design target of 0.5 V, above the project's
-own 0.45 V. The LO swing is read twice, in the chain and on the LO buffer alone
-into the mixer with 20 uA from the bench. The loop figures are the worst of the
-block's bias current and 20 % either side (note Bias loops).
+Figures from ``signoff run benches/crossings.toml`` on the circuits of commit
+458924f (the run was made on its work tree, which differed only in a schematic
+comment), 2026-12-24, after the current budget. It ended SIGNOFF FAIL on one
+row: the quad's common source at ss_lowrc_cold reads 0.480 V against the
+crossings' design target of 0.5 V, above the project's own 0.45 V. That item is
+on the pending list. The LO swing is read twice, in the chain and on the LO
+buffer alone into the mixer with 20 uA from the bench. The loop figures are the
+worst of the block's bias current and 20 % either side (note Bias loops).
 
 .. list-table::
    :header-rows: 1
@@ -74,76 +76,76 @@ block's bias current and 20 % either side (note Bias loops).
      - ff_highrc_hot
    * - gain (dB)
      - >= 18
-     - 26.09
-     - 23.65
-     - 25.29
-     - 23.09
-     - 24.12
-     - 22.00
+     - 25.91
+     - 23.94
+     - 25.19
+     - 23.16
+     - 23.98
+     - 22.17
    * - quad common source (V)
      - >= 0.5
-     - 0.859
-     - 0.753
-     - 0.509
-     - 0.596
-     - 0.705
-     - 0.789
+     - 0.832
+     - 0.709
+     - 0.480
+     - 0.545
+     - 0.665
+     - 0.745
    * - LO swing in the chain (V)
      - >= 0.4
-     - 0.645
-     - 0.473
-     - 0.641
-     - 0.567
-     - 0.512
-     - 0.443
+     - 0.573
+     - 0.474
+     - 0.624
+     - 0.588
+     - 0.456
+     - 0.413
    * - LO swing, LO buffer alone (V)
      - >= 0.4
-     - 0.660
-     - 0.461
-     - 0.641
-     - 0.557
-     - 0.529
-     - 0.449
+     - 0.589
+     - 0.457
+     - 0.624
+     - 0.566
+     - 0.476
+     - 0.419
    * - IF clamp (dB)
      - >= 30
-     - 44.18
-     - 41.01
-     - 34.63
-     - 37.55
-     - 43.48
-     - 42.94
+     - 46.29
+     - 42.60
+     - 38.85
+     - 39.47
+     - 45.90
+     - 44.60
    * - S11 (dB)
      - <= -9
      - -13.61
      - -15.57
-     - -15.35
+     - -15.36
      - -15.49
      - -12.01
      - -12.47
    * - noise figure, estimate (dB)
      - <= 10
-     - 6.80
-     - 6.10
-     - 6.07
-     - 6.61
-     - 7.44
-     - 7.98
+     - 6.89
+     - 6.16
+     - 6.16
+     - 6.68
+     - 7.56
+     - 8.05
    * - supply rejection, worst of 8 (dB)
      - <= -40
-     - -45.77
-     - -45.84
-     - -44.44
-     - -43.44
-     - -44.58
-     - -45.32
+     - -50.21
+     - -47.35
+     - -45.05
+     - -43.48
+     - -48.05
+     - -48.49
    * - IF bandwidth (MHz)
      - >= 20
-     - 60.8
-     - 81.5
-     - 85.2
-     - 81.4
-     - 60.7
-     - 58.1
+     - 57.8
+     - 77.5
+     - 80.9
+     - 77.4
+     - 57.7
+     - 55.3
    * - reference start-up (uA)
      - >= 5
      - 13.15
@@ -178,7 +180,7 @@ block's bias current and 20 % either side (note Bias loops).
      - 0
    * - reference loop gain T
      - <= 0.8
-     - 0.622
+     - 0.621
      - 0.664
      - 0.644
      - 0.663
@@ -193,11 +195,21 @@ block's bias current and 20 % either side (note Bias loops).
      - 0
      - 0
 
-The thinnest margins are the LO swing at ff_highrc_hot (0.443 V in the chain),
-where the fast pair and high-corner loads at 80 C give the least swing, the
-quad's common source at ss_lowrc_cold (0.509 V), the LNA's mu at ss_lowrc_cold
-(1.048) and the supply rejection with low-corner poly at 80 C (-43.4 dB). No
-crossing needs a row of its own in the sign-off.
+The thinnest margins are the quad's common source at ss_lowrc_cold (0.480 V,
+pending against the 0.5 V target), the LO swing at ff_highrc_hot (0.413 V in
+the chain), the LNA's mu at ss_lowrc_cold (1.048) and the supply rejection with
+low-corner poly at 80 C (-43.5 dB).
+
+The current budget put both LO buffer figures under stress. The tail of the LO
+buffer and of the mixer both follow VGS/R, so low-corner poly raises the mixer's
+current (1.28 mA at ss_lowrc_cold on the schematic) and the quad's VGS, while
+high-corner poly lowers the LO buffer's (1.04 mA at ff_highrc_hot) and its load
+pole. With the 40 um quad the crossings run on commit 8f07791 read 0.384 V of
+LO swing in the chain at ff_highrc_hot (0.391 V alone) and 0.498 V of common
+source at ss_lowrc_cold. The quad went to 30 um, which holds the LO swing and
+costs 18 mV of common source. Before the current budget (commit e27ae54) every
+row was met, with 0.443 V of LO swing at ff_highrc_hot and 0.509 V of common
+source at ss_lowrc_cold.
 
 The first crossing run, on the schematic before the quad was widened, missed
 the quad's common-source target at ss_lowrc_cold (0.489 V): low-corner poly

@@ -232,10 +232,22 @@ Current budget).
   loads the LO buffer drew 1.496 mA at tt on the schematic. RT went from 27 to
   28.5 um and the loads to 2.6 um, which sets 1.42 mA and keeps the LO swing at
   ff_hot (0.472 V alone into the mixer).
+- **A mixer over its share once extracted.** With 17 tail fingers the mixer drew
+  0.984 mA at tt on the schematic but 1.007 mA extracted (chain on commit
+  08574ad). Lengthening RB to trim it failed DRC against the bias resistors
+  above it, so MT has 16 fingers: 0.960 mA extracted.
+- **A 40 um quad that lost the LO swing at a crossing.** The first cut held every
+  locked corner, but ``make crossings`` on commit 8f07791 read 0.384 V of LO
+  swing at ff_highrc_hot, where high-corner poly gives the LO buffer both its
+  least current and its lowest load pole. The quad went to 30 um, drawn as
+  3.75 um fingers in rows that keep their old top, because rows that moved down
+  brought the quad's IF buses within 0.14 um of the clamp's at the spines. The
+  swing there is 0.413 V and the quad's common source at ss_lowrc_cold 0.480 V,
+  under the crossings' 0.5 V target (pending, note Crossings).
 - **The sleep current tail is gone.** pd now pulls pbias and ref_p to vdda and
   tail_g to vss in both blocks, so nothing discharges through a mirror after
-  sleep. On the schematic at ff_hot the wake bench reads 0.153 uA 4 us after
-  sleep (0.731 uA before) and 0.141 uA settled.
+  sleep. At ff_hot the wake bench reads 0.157 uA 4 us after sleep (0.942 uA
+  before) and 0.142 uA settled (CI on 5f20946, extracted leaves).
 
 Sign-off run time
 -----------------

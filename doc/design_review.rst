@@ -239,7 +239,7 @@ Review of the sign-off speed work and the current budget
 
 The plan's paragraphs on the sign-off in half the time and on the current budget
 were read against the project with all five leaves drawn, before the benches were
-shortened. Finding 21 belongs to the current budget, which is not built yet.
+shortened. Finding 21 belongs to the current budget, built since.
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +263,9 @@ shortened. Finding 21 belongs to the current budget, which is not built yet.
        compression point at ss_cold alone, with its reason; input_compression
        stays at every corner. The fault is rerun once the current budget lands.
      - lna_mirror_per_finger in ``signoff/kotrx.toml``: caught at ss_cold in
-       CI on commit 0ee013c (-27.59 dBm, note Run time). The rerun after the
-       current budget is not run yet.
+       CI on commit 0ee013c (-27.59 dBm, note Run time), and again after the
+       current budget in CI on commit 5f20946 (-27.92 dBm, 1.32 dB below the
+       row).
    * - Blocks at their shares still exceed a 5.5 mA total
      - The four signal shares add to 5.5 mA, and the reference (0.12 mA) and
        the VGS/R branches of the mixer and LO buffer (0.17 and 0.14 mA) lie
@@ -274,7 +275,9 @@ shortened. Finding 21 belongs to the current budget, which is not built yet.
      - The row is the plan's 5.7 mA total (the shares plus 0.2 mA for the
        reference and branches), with each block's current printed at every
        corner.
-     - Not run yet (current budget).
+     - supply_current in CI on commit 5f20946: 5.47 mA at tt, each block at
+       its share (note Current budget, which prints every block at every
+       corner).
    * - Shortened windows checked at the corner that settles fastest
      - IIP3's worst corner is tt, which settles fastest. Starting the 200 ns
        two-tone window 10 ns after the operating point changes IIP3 by
@@ -286,8 +289,9 @@ shortened. Finding 21 belongs to the current budget, which is not built yet.
      - Every shortened bench is compared with its long run at every corner
        that it runs, and the two-tone window starts at 20 ns.
      - The before-and-after table of the note Run time, at every corner of
-       chain, iip3, loops, wake, model and lo_swing. The comparison after the current
-       budget moves the IF pole is not run yet.
+       chain, iip3, loops, wake, model and lo_swing, repeated after the current
+       budget at every corner (long windows on commit 5f20946 against CI on the
+       same commit).
 
 Review of the current budget change
 -----------------------------------
@@ -295,8 +299,7 @@ Review of the current budget change
 The chosen change (note Current budget, first cut on the schematic) was read
 against the specification, the plan and the issue before the mixer and LO buffer
 were redrawn. The reader ran nothing. Runs named below are on the extracted
-leaves: single benches on commit 8f07791 and CI's sign-off run, which the note
-Current budget names.
+leaves.
 
 .. list-table::
    :header-rows: 1
@@ -316,17 +319,17 @@ Current budget names.
        (halved ib copy) and the tail takes the rest of the 1.0 mA share. A
        0.95 mA tail, as the reader proposed, does not fit the share with its
        0.15 mA of branches, so it was not taken.
-     - ``iip3`` on 8f07791: -14.67 dBm at tt, -13.30 at ss_cold. The long
-       two-tone window gives -14.67 at tt too.
+     - ``iip3`` in CI on 5f20946 with the final 30 um quad: -14.79 dBm at tt,
+       -13.43 at ss_cold, -12.63 at ss_hot.
    * - VGS/R loops resized and started from the rails
      - Every device of both loops changed and pd now holds the mirrors at their
        rails in sleep, with no loop or wake figure in the change.
      - medium
      - No change beyond the check. The compensation capacitors stay, because the
        loops show no peaking.
-     - ``loops`` at every corner: no peaking, overshoot at most 0.04 % (mixer)
-       and 1.2 % (LO buffer, ss_hot). ``wake``: every bias within 0.007 % of
-       final at ready, at every corner (long windows on 8f07791).
+     - In CI on 5f20946: ``loops`` shows no peaking at any corner and step
+       overshoot at most 0.04 % (mixer) and 1.21 % (LO buffer, ss_hot);
+       ``wake`` holds every bias within 0.0084 % of final at ready (ss_cold).
    * - Noise figure close to its target
      - 7.78 dB at ss_hot on the schematic and about 8.4 dB expected once drawn,
        against 8.5 dB, while the estimate holds the quad static and cannot see
@@ -334,7 +337,7 @@ Current budget names.
      - medium
      - The transconductor keeps its width. The blind spot is stated beside the
        figure in the note Current budget.
-     - ``noise`` at ss_hot on 8f07791: 8.42 dB.
+     - ``noise`` at ss_hot in CI on 5f20946: 8.39 dB.
    * - Mirror ratios that do not follow from the widths
      - A 2 um MN0 against 4 to 10 um tail fingers gave 21 to 25 % more tail
        than the ratio, by an amount that moves with corner, and a narrow diode
@@ -350,14 +353,19 @@ Current budget names.
      - medium
      - The loads went to 2.85 x 2.6 um and RT to 28.5 um, which holds the tail
        at its share with 9 % more load.
-     - ``lo_swing`` on 8f07791: 0.447 V at ff_hot alone, 0.471 V in the chain;
-       quad common source 0.52 V at ss_cold. ``make crossings``.
+     - In CI on 5f20946: 0.470 V at ff_hot alone, 0.495 V in the chain, quad
+       common source 0.508 V at ss_cold. ``make crossings`` then showed the
+       40 um quad of the first cut losing the swing at ff_highrc_hot (0.384 V),
+       so the quad went to 30 um (0.413 V there, note Crossings).
    * - IF pole and supply rejection not reported
      - The longer IF loads lower the IF pole and raise the differential output
        for a current imbalance.
      - medium
      - No MIM change: the narrower quad and the lower current keep the pole.
-     - ``ifbw`` and ``psrr`` at every corner in CI, ``make psrr-seeds``.
+     - In CI on 5f20946: IF bandwidth at least 55.2 MHz (ss_hot, was 58.0),
+       supply rejection at worst -46.25 dB of eight samples (ss_hot). ``make
+       psrr-seeds`` on the same circuits: no seed of 100 above -46 dB at tt or
+       ss_cold.
    * - Rows the issue asks for
      - No supply-current, reference-current or sleep rows, no settled sleep
        reading, and fault patches written against the old lines.
@@ -365,7 +373,8 @@ Current budget names.
      - Rows supply_current, reference_current, quiet_sleep and
        quiet_sleep_settled; the fault reference_resistor_short; the patch of
        quad_cross_swapped moved with the redraw.
-     - CI's sign-off run.
+     - CI on 5f20946 ends SIGNOFF PASS with the new rows met and
+       reference_resistor_short caught (29.65 uA at tt).
    * - Compensation nodes left charged in sleep
      - pd pulls the mirror gates but not the loops' compensation node rep_d, and a
        re-enable after the shortest sleep is not simulated.
@@ -373,5 +382,6 @@ Current budget names.
      - rep_d drives only the loop amplifier MI, whose source switch MS is off
        while ib is low, so no branch current flows from it in sleep. The
        re-enable after a 6-cycle sleep was not added to the wake bench.
-     - ``wake`` at ff_hot: 0.157 uA 4 us after sleep and 0.142 uA settled.
+     - ``wake`` at ff_hot in CI on 5f20946: 0.157 uA 4 us after sleep and
+       0.142 uA settled.
        Re-enable after the shortest sleep: not run.

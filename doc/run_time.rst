@@ -383,7 +383,46 @@ What was not redone
   rejection over 100 seeds) were run with the benches before this change; their
   benches other than chain and clamp are unchanged, and ``benches/crossings.toml``
   now reads the clamp from the chain bench like the sign-off.
-- The schematic column of the README's table comes from ``--schematic`` runs on
-  e27ae54 with the longer windows.
-- The comparison is to be repeated after the current budget moves the IF pole
-  and the loads (finding 22 of the design review).
+- The schematic column of the README's table came from ``--schematic`` runs on
+  e27ae54 with the longer windows (since replaced, see below).
+
+After the current budget
+------------------------
+
+The current budget (note Current budget) cut the LO buffer and the mixer, moved
+the IF pole (55.2 MHz at ss_hot, was 58.0) and slowed the LO buffer's loop, so
+the comparison was run again. Short is CI's sign-off run on commit 5f20946, long
+is a scratch copy of each bench with the windows of before the speed work, run
+on the same commit with ``signoff sim`` at every corner that the bench runs:
+chain over 100 to 300 ns, the two-tone run from 150 ns, lo_swing over 50 to
+60 ns, the loop steps at 100 and 300 ns in 500 ns, the wake bench's final values
+0.7 us after ready, and the model bench with every window from 100 ns and its
+LNA runs to 20 ns.
+
+Every figure with a tolerance is within it. The largest moves are IIP3 at
+ss_hot (-12.634 short, -12.613 long, 0.021 dB of 0.2), the model's gain error at
+ff_hot (0.0511 short, 0.0557 long, 0.005 dB of 0.05) and the model's compression
+point at ff_hot (0.015 dB of 0.2). Gain, clamp, power, the block currents, the LO
+swing and the quad's common source agree to 0.001 dB, 0.01 % or 0.05 mV. The
+wake figures agree to 2 % of themselves (the bias error at ss_hot reads
+0.00207 % short and 0.00211 % long, against a 2 % row), and both sleep readings
+to 0.3 %.
+
+One printed figure without a tolerance reads differently. The LO buffer's step
+overshoot is 0.20 %, 0.35 %, 1.21 % and 0.04 % at tt, ss_cold, ss_hot and
+ff_hot over the short after-window (50 to 80 ns after the step) and 0 at every
+corner over the long one (150 to 200 ns after it). The LO buffer's tail now
+settles more slowly, and the short window reads a tail still rising as
+overshoot. Its peaking row, from the AC run, is 0 at every corner either way.
+The short window stays, so the printed overshoot is an upper bound.
+
+CI on commit 5f20946 took 15 min 52 s and 96 CPU-minutes (94.9 user, 1.2
+system), against 11 min 19 s and 65.3 on 0ee013c. The plan's 30 minutes hold,
+the 75 CPU-minutes of the speed work do not. Most of the rise is the machine
+on the day: the unchanged two-tone deck of 6b3720a took 146 s alone at tt on
+2026-12-24, where under CI's load on 2026-12-23 it took 116 to 122 s. The same
+deck on the current budget takes 168 s alone, because the leaves carry more
+devices and the LO buffer and mixer settle differently, and the 0 V ammeters
+added another 14 % until only the chain bench kept them (note Design notes).
+The fault step grew from 159 to 211 s with reference_resistor_short, which
+reruns the chain at tt.

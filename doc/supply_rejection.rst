@@ -12,9 +12,10 @@ figure is the worse of the quad's two DC states.
 Results
 -------
 
-Runs of ``make psrr-seeds`` on commit 8f07791, 2026-12-24, after the current
-budget cut the mixer and the LO buffer (note Current budget). The eight sign-off
-seeds are again the first eight of the hundred.
+Runs of ``make psrr-seeds`` on the circuits of commit 5f20946, 2026-12-24,
+after the current budget cut the mixer and the LO buffer (note Current budget).
+The eight sign-off seeds are again the first eight of the hundred, and their
+worst equals CI's eight-sample figure on the same commit at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -27,25 +28,27 @@ seeds are again the first eight of the hundred.
      - Seeds above -40 dB
      - Worst of the first eight seeds
    * - tt
-     - -48.4 dB (seed 41)
-     - -53.4 dB
+     - -48.7 dB (seed 93)
+     - -53.8 dB
      - 2.6 dB
      - 0
      - 0
-     - -51.2 dB (seed 1)
+     - -51.3 dB (seed 2)
    * - ss_cold
-     - -46.1 dB (seed 41)
-     - -51.0 dB
-     - 2.6 dB
+     - -46.8 dB (seed 93)
+     - -51.5 dB
+     - 3.2 dB
      - 0
      - 0
-     - -47.6 dB (seed 4)
+     - -47.2 dB (seed 2)
 
-No seed of the two hundred misses -46 dB, and the design target of the current
-budget work (-45 dB for the worst of eight) holds at both corners with the
-worst of the hundred. The tail is narrower than before the cut (0.6 dB less
-spread at ss_cold), which fits a mixer whose tail mirror is now one finger of
-its tail device, but which device set the old tail was not traced.
+No seed of the two hundred reaches -46 dB, and the current budget's design
+target of -45 dB for the worst of eight holds at every corner in CI (worst
+-46.25 dB, at ss_hot). The same runs with the 40 um quad of the first cut
+(commit 8f07791) gave -48.4 and -46.1 dB for the worst of 100 at tt and
+ss_cold. Which device sets the tail was not traced. The worst corner of the
+eight-sample row is now ss_hot (-46.25 dB against -47.21 at ss_cold), and the
+hundred seeds were not run there, because the target runs tt and ss_cold.
 
 Before the current budget
 -------------------------

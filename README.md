@@ -33,87 +33,94 @@ schematics, so `signoff` labels the rows whose bench holds them (wake, sleep and
 power-up) "on the schematic".
 
 Figures come from CI's sign-off run (`bash .ci/run` on a fresh clone of commit
-0ee013c on 2026-12-24, with an empty HOME), which ended SIGNOFF PASS on both
-configurations in 11 minutes 19 seconds wall and 65 CPU-minutes on 8 cores. The
+5f20946 on 2026-12-24, with an empty HOME), which ended SIGNOFF PASS on both
+configurations in 15 minutes 52 seconds wall and 96 CPU-minutes on 8 cores. The
 model rows come from the real-number model with its parameters from block runs
 at the corner (note Real-number model in `doc/`), and the sequencer rows from
 Icarus and the OpenROAD flow, which have no corner. The schematic column repeats
 each analog row at its worst extracted corner from `signoff sim
-signoff/kotrx.toml --schematic` of every bench on commit e27ae54, whose benches
-still read the longer windows that the note Run time compares. Active power
+signoff/kotrx.toml --schematic` of the bench at that corner on commit 5f20946. Active power
 away from tt is not judged and comes from the same chain runs. Rows marked own
 are the project's, the others are the specification's.
 
 | Row | Bench figure | Limit | tt | ss_cold | ss_hot | ff_hot | Schematic at the worst corner | State |
 |---|---|---|---|---|---|---|---|---|
-| function_tt | chain.gain_db | >= 18 dB, tt | 25.08 | | | | 25.53 | met |
-| gain | chain.gain_db | >= 18 dB | 25.08 | 23.99 | 22.32 | 25.37 | 23.72 (ss_hot) | met |
-| active_power | chain.power_mw | <= 20 mW, tt | 13.09 | 9.67 | 10.46 | 18.58 | 12.97 (tt) | met |
-| noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.40 | 7.87 | 8.31 | 5.36 | 7.72 (ss_hot) | met |
+| function_tt | chain.gain_db | >= 18 dB, tt | 25.04 | | | | 25.51 | met |
+| gain | chain.gain_db | >= 18 dB | 25.04 | 23.78 | 22.27 | 25.58 | 23.76 (ss_hot) | met |
+| active_power | chain.power_mw | <= 20 mW, tt | 9.85 | 6.72 | 7.87 | 15.07 | 9.77 (tt) | met |
+| noise_figure | noise.nf_dsb_db (estimate) | <= 10 dB | 6.48 | 7.97 | 8.39 | 5.43 | 7.80 (ss_hot) | met |
 | s11 | s11.s11_max_db | <= -9 dB | -17.51 | -12.09 | -12.60 | -15.81 | -15.44 (ss_cold) | met |
-| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -13.86 | -12.63 | -11.88 | | -14.13 (tt) | met |
-| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -47.99 | -46.11 | -46.75 | -49.85 | -46.24 (ss_cold) | met |
+| iip3 | iip3.iip3_dbm | >= -17 dBm, tt and slow | -14.79 | -13.43 | -12.63 | | -15.15 (tt) | met |
+| supply_rejection | psrr.supply_to_if_db, worst of 8 samples | <= -40 dB | -51.29 | -47.21 | -46.25 | -52.90 | -47.84 (ss_hot) | met |
 | wake_time | wake.ready_us | <= 2 us | 1.691 | 1.691 | 1.691 | 1.691 | 1.691 (ss_cold) | met |
-| wake_bias | wake.bias_error_pct | <= 2 % | 0.0035 | 0.0044 | 0.0045 | 0.0020 | 0.0021 (ss_hot) | met |
-| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00045 | 0.00025 | 0.00060 | 0.00069 | 0.00053 (ff_hot) | met |
-| sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.942 | 0.731 | met |
+| wake_bias | wake.bias_error_pct | <= 2 % | 0.0022 | 0.0084 | 0.0021 | 0.0012 | 0.0102 (ss_cold) | met |
+| wake_if_cm | wake.if_cm_error_mv | <= 10 mV | 0.00021 | 0.00107 | 0.00063 | 0.00032 | 0.00109 (ss_cold) | met |
+| sleep_current (stretch) | wake.pd_ua | <= 1 uA, ff_hot | | | | 0.157 | 0.153 | met |
 | startup | startup.iref_min_ua | >= 5 uA | 20.09 | 12.30 | 18.62 | 31.75 | 12.38 (ss_cold) | met |
 | stability | stability.mu_min | >= 1 | 1.074 | 1.086 | 1.090 | 1.064 | 1.071 (ff_hot) | met |
-| model_gain | model.gain_error_db | <= 1 dB | 0.055 | 0.050 | 0.050 | 0.069 | 0.011 (ff_hot) | met |
+| model_gain | model.gain_error_db | <= 1 dB | 0.037 | 0.028 | 0.036 | 0.051 | 0.007 (ff_hot) | met |
 | sequencer_bench | seq.failures | 0 | 0 | | | | | met |
 | sequencer_setup | flow.setup_slack_ns, slow corner | >= 0 ns | 4.34 | | | | | met |
 | sequencer_hold | flow.hold_slack_ns, fast corner | >= 0 ns | 0.158 | | | | | met |
 | sequencer_route | flow.violations | 0 | 0 | | | | | met |
-| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 69.6 | 60.6 | 58.0 | 81.8 | 70.6 (ss_hot) | met |
-| lo_swing (own) | chain.lo_swing_v | >= 0.4 V | 0.565 | 0.628 | 0.559 | 0.504 | 0.506 (ff_hot) | met |
-| clamp (own) | chain.clamp_db | >= 30 dB | 42.94 | 36.85 | 39.53 | 44.25 | 37.14 (ss_cold) | met |
+| if_bandwidth (own) | ifbw.if_bw_mhz | >= 20 MHz | 66.1 | 57.6 | 55.2 | 77.7 | 66.8 (ss_hot) | met |
+| lo_swing (own) | chain.lo_swing_v | >= 0.4 V | 0.524 | 0.559 | 0.519 | 0.495 | 0.517 (ff_hot) | met |
+| clamp (own) | chain.clamp_db | >= 30 dB | 44.72 | 41.15 | 41.60 | 45.61 | 41.24 (ss_cold) | met |
 | mixer_loop_peaking (own) | loops.mixer_peaking_db | <= 2.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | lobuf_loop_peaking (own) | loops.lobuf_peaking_db | <= 2.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | mixer_loop_target (own, stretch) | loops.mixer_peaking_db | <= 0.3 dB | 0 | 0 | 0 | 0 | 0 | met |
 | lobuf_loop_target (own, stretch) | loops.lobuf_peaking_db | <= 0.3 dB | 0 | 0 | 0 | 0 | 0 | met |
-| reference_loop_gain (own) | loops.bias_loop_gain | <= 0.8 | 0.654 | 0.622 | 0.658 | 0.683 | 0.685 (ff_hot) | met |
+| reference_loop_gain (own) | loops.bias_loop_gain | <= 0.8 | 0.654 | 0.622 | 0.657 | 0.683 | 0.685 (ff_hot) | met |
 | reference_loop_peaking (own) | loops.bias_peaking_db | <= 0.1 dB | 0 | 0 | 0 | 0 | 0 | met |
-| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.805 | 0.536 | 0.623 | 1.079 | 0.523 (ss_cold) | met |
-| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.20 | -23.81 | -22.06 | -24.86 | -24.20 (ff_hot) | met |
-| input_compression_ss_cold (own) | model.p1db_dbm, ss_cold alone (the LNA-mirror fault's row) | >= -26.6 dBm | | -23.81 | | | | met |
-| power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.34 | 0.31 | 0.55 | 0.98 | 0.57 (ff_hot) | met |
-| sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (tt) | met |
+| quad_headroom (own) | chain.quad_cs_min_v | >= 0.45 V | 0.773 | 0.508 | 0.580 | 1.040 | 0.500 (ss_cold) | met |
+| input_compression (own) | model.p1db_dbm | >= -26.6 dBm | -24.80 | -24.17 | -22.53 | -25.45 | -24.86 (ff_hot) | met |
+| input_compression_ss_cold (own) | model.p1db_dbm, ss_cold alone (the LNA-mirror fault's row) | >= -26.6 dBm | | -24.17 | | | | met |
+| power_up_sleep (own) | wake.preset_ua | <= 10 uA | 0.30 | 0.29 | 0.40 | 0.42 | 0.385 (ff_hot) | met |
+| supply_current (own) | chain.supply_ma | <= 5.7 mA, tt | 5.47 | | | | 5.43 (tt) | met |
+| reference_current (own) | chain.iref_ua | 18 to 22 uA, tt | 19.96 | | | | 20.13 (tt) | met |
+| quiet_sleep (own) | wake.pd_ua, 4 us after sleep | <= 0.5 uA, ff_hot | | | | 0.157 | 0.153 | met |
+| quiet_sleep_settled (own) | wake.pd_settled_ua | <= 0.5 uA, ff_hot | | | | 0.142 | 0.141 | met |
+| sleep_order (own) | wake.clamp_lead_ns | >= 40 ns | 62.5 | 62.5 | 62.5 | 62.5 | 62.5 (ss_cold) | met |
 
 The model's gain against the transistor chain that the model bench runs itself:
 
 | Corner | Chain (extracted) | Model | Error |
 |---|---|---|---|
-| tt | 25.08 dB | 25.14 dB | 0.055 dB |
-| ss_cold | 23.99 dB | 24.03 dB | 0.050 dB |
-| ss_hot | 22.32 dB | 22.37 dB | 0.050 dB |
-| ff_hot | 25.37 dB | 25.44 dB | 0.069 dB |
+| tt | 25.04 dB | 25.08 dB | 0.037 dB |
+| ss_cold | 23.78 dB | 23.81 dB | 0.028 dB |
+| ss_hot | 22.27 dB | 22.30 dB | 0.036 dB |
+| ff_hot | 25.58 dB | 25.63 dB | 0.051 dB |
 
 The loop rows are the worst of each loop at its bias current and 20 % either
 side. No loop peaks at any corner, the reference's loop gain stays below 0.69,
-and the largest step overshoot is the LO buffer's 5.75 % at ff_hot (note Bias
-loops). The LO buffer draws 2.6 mA to hold 0.4 V at the quad at every corner,
-which is why the active power rose from 10.8 mW before it was resized.
+and the largest step overshoot is the LO buffer's 1.21 % at ss_hot (note Bias
+loops). Each block draws at most its share of the specification's budget at tt
+(LNA 1.97, balun 0.97, mixer 0.96, LO buffer 1.46 and reference 0.12 mA), 5.47 mA
+in all, and asleep the macro draws 0.16 uA at ff_hot (note Current budget).
 
 The LNA's Cex and tank MIM are tuned for the extracted parasitics, which is why
 the schematic's S11 is worst at ff_hot (-12.43 dB) while the extracted one is
 worst at ss_cold. The six crossing corners outside the lock are recorded in the
 note Crossings, the supply rejection over 100 seeds in the note Supply
 rejection over 100 seeds, and every loop's figures in the note Bias loops (all
-in `doc/`). The supply rejection meets the project's design target of -46 dB for the
-worst of eight samples at every corner, by 0.1 dB at ss_cold, and one seed of
-100 at ss_cold misses it (-45.5 dB).
+in `doc/`). The supply rejection meets the current budget's design target of
+-45 dB for the worst of eight samples at every corner (-46.25 dB at ss_hot), and
+no seed of 100 at tt or ss_cold reaches -46 dB. One design target of the
+crossings is open: the quad's common source at ss_lowrc_cold reads 0.480 V
+against 0.5 V (the project's row of 0.45 V holds), and it is on the pending
+list.
 
 ### The drawn cells
 
 `signoff run signoff/kotrx_core.toml` judges the five leaves and kotrx_core:
 DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, the row
 core_s11 on the core alone with its lumped match and bench bias currents, and
-one row on each of the reference and the LO buffer alone. On commit e27ae54 it
-ends SIGNOFF PASS: all six cells pass DRC and LVS, core_s11 is at worst
--13.55 dB (ss_hot), the reference alone starts to at least 12.30 uA (ss_cold),
-the LO buffer alone gives at least 0.482 V peak differential at the quad
-(ff_hot), all extracted, and the swapped quad cross-connection planted in the
-mixer's layout script is caught by LVS.
+one row on each of the reference and the LO buffer alone. In CI on commit
+5f20946 it ends SIGNOFF PASS: all six cells pass DRC and LVS, core_s11 is at
+worst -13.55 dB (ss_hot), the reference alone starts to at least 12.30 uA
+(ss_cold), the LO buffer alone gives at least 0.470 V peak differential at the
+quad (ff_hot), all extracted, and the swapped quad cross-connection planted in
+the mixer's layout script is caught by LVS.
 
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
@@ -181,7 +188,7 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | Path | Contents |
 |---|---|
 | `xschem/` | the five leaf cells as xschem schematics, netlisted by make into `build/` |
-| `spice/` | hand-written levels above the leaves: kotrx_core, kotrx_analog, kotrx, the coil model and the coil values |
+| `spice/` | hand-written levels above the leaves: kotrx_core, kotrx_analog, kotrx, the coil model and the coil values; `scripts/meter_feeds` writes kotrx_core and kotrx_analog with an ammeter in each block's feed into `build/` for the chain bench |
 | `rtl/`, `synth/` | the sequencer and its Yosys script; `scripts/cells2spice.py` writes its gate netlist as SPICE |
 | `tb/` | the sequencer's self-checking bench around the model, its reset test and `run_seq`, the command bench that runs both on the RTL and the gates |
 | `flow/` | the stock OpenROAD flow for the sequencer (sky130hd): its configuration, constraints and `run`, the command bench that prints slack and violations |
@@ -192,4 +199,4 @@ Longer runs that CI does not make, with their results recorded in `doc/`:
 | `signoff/` | the two configurations (the whole macro, kind models, and the drawn cells, kind analog), the locked limits and the pending list |
 | `layout/` | one Magic script per drawn leaf on the kit's device generators, the drawing steps they share (`common.tcl`), and `kotrx_core.tcl`, which places and wires the LNA, balun and mixer |
 | `tests/` | tests of `measure.py` and of the model bench's fits (inputs in `tests/cases/`) and the planted faults |
-| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, bias loops, run time, and the layout pictures |
+| `doc/` | datasheet and its plots, design review, design notes, real-number model, schematics, input match, crossings, supply rejection over 100 seeds, bias loops, run time, current budget, and the layout pictures |

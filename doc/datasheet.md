@@ -16,7 +16,7 @@ load are off the drawn core.
 - IIP3 -13.9 dBm at typical
 - Supply to differential IF below -46 dB at 1 MHz with mismatch
 - Enable to ready in 1.69 us, with every bias current within 0.01 % of final
-- 13.1 mW active at 1.8 V, 0.72 uA asleep at typical
+- 9.85 mW active at 1.8 V (5.47 mA), 0.018 uA asleep at typical
 - IF clamped at least 36 dB down while the IF is not valid
 - Every bias loop free of peaking at every corner
 - Either supply may come up first, and the macro sleeps until reset
@@ -69,46 +69,49 @@ load are off the drawn core.
 Four corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high-corner
 passives), ss_hot (ss, 1.62 V, 80 C, high-corner passives) and ff_hot (ff,
 1.98 V, 80 C, low-corner passives). Min and max are over the four, Typ is tt.
-Every figure comes from `signoff sim signoff/kotrx.toml` with every bench at
-every corner on commit e27ae54, and the figures of the reference and LO buffer
-alone from `signoff run signoff/kotrx_core.toml` on the same commit. In the
+Every figure comes from CI's sign-off run on commit 5f20946 (`signoff run` of
+signoff/kotrx.toml and of signoff/kotrx_core.toml, for the reference and the LO
+buffer alone). In the
 Source column, extracted means that all five leaves were simulated from their
 extracted layouts (Magic, capacitance only) and the kit's control cells from the
 kit's layouts. The wake-up and sleep rows also hold the sequencer's gates, which
 are simulated from their schematics. Model means the real-number model with its
-parameters from block runs at the same corner. The benches' windows were
-shortened after this run; in CI's sign-off run on commit 0ee013c every figure is
-within the tolerances of the note Run time of the one given here.
+parameters from block runs at the same corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Conversion voltage gain | 2.440 GHz to 10 MHz, -40 dBm, port to differential IF | 22.32 | 25.08 | 25.37 | dB | extracted |
-| Gain over the band | 2.402 to 2.480 GHz, IF 10 MHz | 22.31 | 25.09 to 25.18 | 25.53 | dB | model |
-| DSB noise figure | .noise estimate, quad held at its DC states | 5.36 | 6.40 | 8.31 | dB | extracted |
+| Conversion voltage gain | 2.440 GHz to 10 MHz, -40 dBm, port to differential IF | 22.27 | 25.04 | 25.58 | dB | extracted |
+| Gain over the band | 2.402 to 2.480 GHz, IF 10 MHz | 22.23 | 25.01 to 25.12 | 25.72 | dB | model |
+| DSB noise figure | .noise estimate, quad held at its DC states | 5.43 | 6.48 | 8.39 | dB | extracted |
 | S11, worst in band | 2.402 to 2.480 GHz | -17.51 | -17.51 | -12.09 | dB | extracted |
-| IIP3 | two tones 2.440 and 2.445 GHz; tt, ss_cold, ss_hot | -13.86 | -13.86 | -11.83 | dBm | extracted |
-| Input 1 dB compression | 2.440 GHz | -24.87 | -24.21 | -22.07 | dBm | model |
-| IF bandwidth | -3 dB, quad at a DC state, into the IF load | 58.0 | 69.6 | 81.8 | MHz | extracted |
-| IF clamp | 10 MHz IF with if_en low against high, -40 dBm at the port | 36.9 | 42.9 | 44.2 | dB | extracted |
-| Supply to differential IF | 1 MHz, worst of 8 mismatch samples | -49.8 | -48.0 | -46.1 | dB | extracted |
-| Active power | receiving, vdda | 9.67 | 13.09 | 18.58 | mW | extracted |
-| LO swing at the quad | 0.4 V peak differential at lo_p and lo_n, in the chain | 0.504 | 0.565 | 0.628 | V | extracted |
-| LO swing at the quad, LO buffer alone | into the mixer, 20 uA from the bench | 0.482 | 0.565 | 0.642 | V | extracted |
-| Quad common source, lowest | over an LO cycle | 0.536 | 0.806 | 1.080 | V | extracted |
+| IIP3 | two tones 2.440 and 2.445 GHz; tt, ss_cold, ss_hot | -14.79 | -14.79 | -12.63 | dBm | extracted |
+| Input 1 dB compression | 2.440 GHz | -25.45 | -24.80 | -22.53 | dBm | model |
+| IF bandwidth | -3 dB, quad at a DC state, into the IF load | 55.2 | 66.1 | 77.7 | MHz | extracted |
+| IF clamp | 10 MHz IF with if_en low against high, -40 dBm at the port | 41.2 | 44.7 | 45.6 | dB | extracted |
+| Supply to differential IF | 1 MHz, worst of 8 mismatch samples | -52.9 | -51.3 | -46.2 | dB | extracted |
+| Active power | receiving, vdda | 6.72 | 9.85 | 15.07 | mW | extracted |
+| vdda current | receiving; per block in the note Current budget | 4.15 | 5.47 | 7.61 | mA | extracted |
+| Reference output current | mean of the four outputs, receiving | 12.13 | 19.96 | 31.68 | uA | extracted |
+| LO swing at the quad | 0.4 V peak differential at lo_p and lo_n, in the chain | 0.495 | 0.524 | 0.559 | V | extracted |
+| LO swing at the quad, LO buffer alone | into the mixer, 20 uA from the bench | 0.470 | 0.524 | 0.577 | V | extracted |
+| Quad common source, lowest | over an LO cycle | 0.508 | 0.773 | 1.040 | V | extracted |
 | Enable to ready | en rising to ready | 1.691 | 1.691 | 1.691 | us | extracted |
-| Bias error at ready | worst block current against final | 0.0020 | 0.0035 | 0.0045 | % | extracted |
-| IF common-mode error at ready | against final | 0.00025 | 0.00045 | 0.00069 | mV | extracted |
-| Power-down current | both supplies, 4 us after sleep | 0.555 | 0.718 | 0.942 | uA | extracted |
-| vdda current before reset | vdda alone, and either supply first | 0.31 | 0.34 | 0.98 | uA | extracted |
+| Bias error at ready | worst block current against final | 0.0012 | 0.0022 | 0.0084 | % | extracted |
+| IF common-mode error at ready | against final | 0.00021 | 0.00021 | 0.00107 | mV | extracted |
+| Power-down current | both supplies, 4 us after sleep | 0.015 | 0.018 | 0.157 | uA | extracted |
+| Power-down current, settled | both supplies, clock stopped, sequencer in reset | 0.0014 | 0.0028 | 0.142 | uA | extracted |
+| vdda current before reset | vdda alone, and either supply first | 0.29 | 0.30 | 0.42 | uA | extracted |
 | LNA stability factor mu | 0.1 to 10 GHz, LNA with its coils | 1.064 | 1.074 | 1.090 | | extracted |
 | Reference current after start-up | slow ramp, pd release, supply dip; reference alone | 12.30 | 20.09 | 31.75 | uA | extracted |
 | Reference loop gain T | worst of its current and 20 % either side | 0.622 | 0.654 | 0.683 | | extracted |
 | VGS/R loop peaking, mixer and LO buffer | AC current at ib, worst of its current and 20 % either side | 0 | 0 | 0 | dB | extracted |
-| VGS/R loop step overshoot, LO buffer | 0.4 uA step on ib, worst of its current and 20 % either side | 0.14 | 3.09 | 5.75 | % | extracted |
-| Model gain error | model against the transistor chain | 0.062 | 0.064 | 0.077 | dB | model and extracted |
+| VGS/R loop step overshoot, LO buffer | 0.4 uA step on ib, worst of its current and 20 % either side | 0.043 | 0.200 | 1.21 | % | extracted |
+| Model gain error | model against the transistor chain | 0.028 | 0.037 | 0.051 | dB | model and extracted |
 
 The supply-to-IF figure is the worst of eight fixed-seed mismatch samples at each
-corner. IIP3 is not run at ff_hot, where the overdrives are largest. The loop
+corner. The LO buffer's step overshoot is read 50 to 80 ns after the step, while
+its tail is still rising, so it is an upper bound: 150 to 200 ns after the step
+it reads 0 at every corner (note Run time). IIP3 is not run at ff_hot, where the overdrives are largest. The loop
 figures are explained in the note Bias loops, which also gives them at six
 crossings of the operating ranges.
 
@@ -166,8 +169,8 @@ operating point of the sleep state (clock stopped, sequencer in reset).
 The core holds the LNA, balun and mixer. The reference and the LO buffer are
 drawn as cells of their own, and the control buffers are the kit's cells. No
 level above the core places them together yet, and the coils and Cdc are outside
-the macro. Sizes are from `signoff run signoff/kotrx_core.toml` on commit
-e27ae54, which passes DRC and LVS on the six cells.
+the macro. Sizes are from `signoff run signoff/kotrx_core.toml` in CI on commit
+5f20946, which passes DRC and LVS on the six cells.
 
 ![Drawn core](kotrx_core_layout.png)
 
@@ -195,7 +198,7 @@ from the run folders of the sign-off run named above.
 - Drive lo_p and lo_n DC coupled at a 1.1 V common mode with at least 0.4 V peak
   differential, at the RF less the IF.
 - Load if_p and if_n with no more than 0.5 pF per side and no less than 10 kohm
-  differential. The IF common mode sits 0.50 to 0.62 V below vdda (model bench,
+  differential. The IF common mode sits 0.43 to 0.51 V below vdda (model bench,
   mixer load drop over the four corners).
 - Hold rst_n low until vddd is up and clk_ref runs. Either supply may come up
   first.
