@@ -224,7 +224,7 @@ C {sky130_fd_pr/res_high_po.sym} 2800 -900 0 1 {name=RL1 W=1.41 L=3.8 model=res_
 C {lab_pin.sym} 2820 -900 0 1 {name=l39 lab=vss}
 N 2000 -930 2000 -1000 {}
 N 2800 -930 2800 -1000 {}
-T {1.0 kohm, 0.53 V drop: the low-VT quad sits
+T {1.1 kohm, 0.46 V drop: the low-VT quad sits
 higher, so the IF keeps its headroom for IIP3} 2840 -980 0 0 0.25 0.25 {}
 N 2000 -870 2000 -660 {}
 N 2000 -660 2000 -510 {}
