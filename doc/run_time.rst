@@ -425,4 +425,6 @@ deck on the current budget takes 168 s alone, because the leaves carry more
 devices and the LO buffer and mixer settle differently, and the 0 V ammeters
 added another 14 % until only the chain bench kept them (note Design notes).
 The fault step grew from 159 to 211 s with reference_resistor_short, which
-reruns the chain at tt.
+reruns the chain at tt. A last CI run on commit 5807195, whose circuits and
+benches equal those of 5f20946, ended SIGNOFF PASS on both configurations with
+every figure identical, in 17 min 18 s and 104 CPU-minutes.
